@@ -1,0 +1,45 @@
+# cleaneye-tia: build, tests and sign-off
+
+PYTHON ?= python3
+CELLS := $(filter-out cells/tia.spice,$(wildcard cells/*.spice))
+STDCELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+DUT_NODES := in outp outn vcc 0 vdd_logic iref code0 code1 code2 code3 code4 code5 strobe dec f f fr fr
+
+GENERATED := bench/probes_stress.spice bench/probes_currents.spice bench/prbs7_data.spice bench/prbs7_stress.spice
+
+.PHONY: all rtl generated test signoff check clean
+
+all: rtl generated
+
+rtl: build/rtl/trim_sar.vvp
+
+build/rtl/trim_sar.vvp: rtl/trim_sar.sv rtl/trim_sar_cosim.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ rtl/trim_sar_cosim.sv rtl/trim_sar.sv
+
+generated: $(GENERATED)
+
+bench/probes_stress.spice bench/probes_currents.spice &: tools/probes.py cells/tia.spice $(CELLS)
+	$(PYTHON) tools/probes.py --cells cells/tia.spice $(CELLS) $(STDCELLS) --nodes "$(DUT_NODES)" \
+		--stress bench/probes_stress.spice --currents bench/probes_currents.spice
+
+bench/prbs7_data.spice: tools/prbs.py
+	$(PYTHON) tools/prbs.py --periods 3 --start 130e-9 --amplitude 100e-6 --name prbs7_data > $@
+
+bench/prbs7_stress.spice: tools/prbs.py
+	$(PYTHON) tools/prbs.py --periods 1 --start 1e-9 --amplitude 500e-6 --name prbs7_stress > $@
+
+test: all
+	$(PYTHON) -m pytest -p no:cacheprovider -q tests
+
+signoff: all
+	cat signoff/pending
+	for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue;; esac; \
+		signoff run $$config || exit 1; \
+	done
+
+check: test signoff
+
+clean:
+	rm -rf build

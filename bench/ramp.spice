@@ -1,0 +1,26 @@
+* ramp: device voltages while the supplies come up, VCC first and then VDD_LOGIC first, IREF late
+
+.include bench/fixture.spice
+.include cells/tia.spice
+
+* VCC first: VCC from 1 ns, VDD_LOGIC from 40 ns, IREF from 80 ns, each over 10 ns
+.param t_vcc=1n t_logic=40n t_iref=80n t_ramp=10n vcc_start=0 logic_start=0 iref_start=0
+
+* the logic's outputs follow its own supply: mid code, strobe low
+xdut in outp outn vcc 0 vdd_logic iref 0 0 0 0 0 vdd_logic 0 dec f f fr fr tia
+iph 0 pdj dc 0
+cdec dec 0 2f
+
+.option method=gear reltol=1e-4
+.control
+tran 10p 120n 0 100p
+.endc
+.include bench/probes_stress.spice
+
+.control
+alterparam t_vcc=40n
+alterparam t_logic=1n
+reset
+tran 10p 120n 0 100p
+.endc
+.include bench/probes_stress.spice

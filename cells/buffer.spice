@@ -1,0 +1,48 @@
+* buffer: cascode CML output stage with 50 ohm back terminations
+
+.subckt buffer inp inn outp outn vcc gnd ib
+
+* back terminations
+xrtp vcc outp gnd rsil w=4u l=28u   $ 50 ohm, 4 um wide for 6 mA
+xrtn vcc outn gnd rsil w=4u l=28u
+
+* cascodes
+* The shared base sits one resistor below VCC rather than on it. Tied straight to the supply,
+* the bases started the operating-point search 2.5 V above their emitters, and self-heating
+* turned that into a NaN that stopped the whole chain at the hot corners.
+xq3 outn cbase can gnd npn13G2 Nx=3   $ 6.25 mA, near peak fT
+xq4 outp cbase cbn gnd npn13G2 Nx=3
+xrcb vcc cbase gnd rsil w=1u l=7u   $ 50 ohm, 0.6 mV with both base currents
+xccb cbase gnd cap_cmim w=20u l=20u   $ 600 fF, AC ground for the bases
+
+* input pair, two units a side
+xq1a can inp ea gnd npn13G2 Nx=2   $ 1.6 mA per emitter, keeps Kirk away at ff_hot
+xq1b can inp ea gnd npn13G2 Nx=2
+xq2a cbn inn eb gnd npn13G2 Nx=2
+xq2b cbn inn eb gnd npn13G2 Nx=2
+
+* emitter degeneration
+* The resistor sits between the emitters and carries no DC, so the tails keep
+* their Vds at ss_cold. The tails' drain capacitance adds a zero near the pad pole.
+xre ea eb gnd rsil w=4u l=26u   $ 47 ohm, sets the gain near 0.7
+
+* split tails
+xmta ea ib gnd gnd sg13_hv_nmos w=192u l=0.45u ng=16 as=47p ad=46p ps=41u pd=8u   $ 62x ref, Vds 0.35 V at ss_cold
+xmtb eb ib gnd gnd sg13_hv_nmos w=192u l=0.45u ng=16 as=47p ad=46p ps=41u pd=8u
+
+* tail reference
+* The resistor drops the diode's Vds to the tails' own, so the ratio holds at low Vds.
+xmr dr ib gnd gnd sg13_hv_nmos w=2.56u l=0.45u ng=1 as=0.74p ad=0.74p ps=5.7u pd=5.7u   $ 1/62.5 of a tail
+xrr ib dr gnd rppd w=2u l=50u   $ 6.5 k, 0.65 V at 100 uA
+xcg ib gnd cap_cmim w=10u l=10u   $ 150 fF, quiets the tail gates
+
+* wire loads
+xcw_ea ea gnd cparasitic c=8f   $ pair emitters to tail
+xcw_eb eb gnd cparasitic c=8f
+xcw_can can gnd cparasitic c=5f   $ pair to cascode, short
+xcw_cbn cbn gnd cparasitic c=5f
+xcw_outp outp gnd cparasitic c=15f   $ cascode to pad, wide metal
+xcw_outn outn gnd cparasitic c=15f
+xcw_cbase cbase gnd cparasitic c=4f
+
+.ends buffer

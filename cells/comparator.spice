@@ -1,0 +1,192 @@
+* Latched comparator: npn preamplifier, divider level shift, StrongARM and SR latch
+.subckt comparator inp inn strobe dec vcc vdd_logic gnd ib
+
+* bias mirror
+xmb0 ib ib gnd gnd sg13_hv_nmos w=4u l=1u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06                         ; 100 uA at about 1 V of Vgs, long L for matching
+xmt1 tail1 ib gnd gnd sg13_hv_nmos w=10u l=1u ng=2 as=3.4e-12 ad=3.4e-12 ps=2.068e-05 pd=2.068e-05                     ; x2.5, 250 uA first-stage tail
+xmt2 tail2 ib gnd gnd sg13_hv_nmos w=8u l=1u ng=2 as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05                    ; x2, 200 uA second-stage tail
+xmt3 tail3 ib gnd gnd sg13_hv_nmos w=8u l=1u ng=2 as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05                    ; x2, 200 uA third-stage tail
+xcw_ib ib gnd cparasitic c=5f
+xcw_tail1 tail1 gnd cparasitic c=10f
+xcw_tail2 tail2 gnd cparasitic c=4f
+
+* input isolation
+xrip inp bp gnd rppd w=1u l=3.6u    ; 1 kohm keeps the 0.5 pF input off the output pads, 2 % shelf
+xrin inn bn gnd rppd w=1u l=3.6u
+xcw_bp bp gnd cparasitic c=15f   ; base rail along a row of 32 devices
+xcw_bn bn gnd cparasitic c=15f
+
+* first stage
+* Each side is 32 separate Nx=1 instances because the kit draws one area
+* factor per instance. 32 gives 0.8 mV of sigma at 100 C.
+xq1p01 o1n bp tail1 gnd npn13G2 Nx=1
+xq1p02 o1n bp tail1 gnd npn13G2 Nx=1
+xq1p03 o1n bp tail1 gnd npn13G2 Nx=1
+xq1p04 o1n bp tail1 gnd npn13G2 Nx=1
+xq1p05 o1n bp tail1 gnd npn13G2 Nx=1
+xq1p06 o1n bp tail1 gnd npn13G2 Nx=1
+xq1p07 o1n bp tail1 gnd npn13G2 Nx=1
+xq1p08 o1n bp tail1 gnd npn13G2 Nx=1
+xq1p09 o1n bp tail1 gnd npn13G2 Nx=1
+xq1p10 o1n bp tail1 gnd npn13G2 Nx=1
+xq1p11 o1n bp tail1 gnd npn13G2 Nx=1
+xq1p12 o1n bp tail1 gnd npn13G2 Nx=1
+xq1p13 o1n bp tail1 gnd npn13G2 Nx=1
+xq1p14 o1n bp tail1 gnd npn13G2 Nx=1
+xq1p15 o1n bp tail1 gnd npn13G2 Nx=1
+xq1p16 o1n bp tail1 gnd npn13G2 Nx=1
+xq1p17 o1n bp tail1 gnd npn13G2 Nx=1
+xq1p18 o1n bp tail1 gnd npn13G2 Nx=1
+xq1p19 o1n bp tail1 gnd npn13G2 Nx=1
+xq1p20 o1n bp tail1 gnd npn13G2 Nx=1
+xq1p21 o1n bp tail1 gnd npn13G2 Nx=1
+xq1p22 o1n bp tail1 gnd npn13G2 Nx=1
+xq1p23 o1n bp tail1 gnd npn13G2 Nx=1
+xq1p24 o1n bp tail1 gnd npn13G2 Nx=1
+xq1p25 o1n bp tail1 gnd npn13G2 Nx=1
+xq1p26 o1n bp tail1 gnd npn13G2 Nx=1
+xq1p27 o1n bp tail1 gnd npn13G2 Nx=1
+xq1p28 o1n bp tail1 gnd npn13G2 Nx=1
+xq1p29 o1n bp tail1 gnd npn13G2 Nx=1
+xq1p30 o1n bp tail1 gnd npn13G2 Nx=1
+xq1p31 o1n bp tail1 gnd npn13G2 Nx=1
+xq1p32 o1n bp tail1 gnd npn13G2 Nx=1
+xq1n01 o1p bn tail1 gnd npn13G2 Nx=1
+xq1n02 o1p bn tail1 gnd npn13G2 Nx=1
+xq1n03 o1p bn tail1 gnd npn13G2 Nx=1
+xq1n04 o1p bn tail1 gnd npn13G2 Nx=1
+xq1n05 o1p bn tail1 gnd npn13G2 Nx=1
+xq1n06 o1p bn tail1 gnd npn13G2 Nx=1
+xq1n07 o1p bn tail1 gnd npn13G2 Nx=1
+xq1n08 o1p bn tail1 gnd npn13G2 Nx=1
+xq1n09 o1p bn tail1 gnd npn13G2 Nx=1
+xq1n10 o1p bn tail1 gnd npn13G2 Nx=1
+xq1n11 o1p bn tail1 gnd npn13G2 Nx=1
+xq1n12 o1p bn tail1 gnd npn13G2 Nx=1
+xq1n13 o1p bn tail1 gnd npn13G2 Nx=1
+xq1n14 o1p bn tail1 gnd npn13G2 Nx=1
+xq1n15 o1p bn tail1 gnd npn13G2 Nx=1
+xq1n16 o1p bn tail1 gnd npn13G2 Nx=1
+xq1n17 o1p bn tail1 gnd npn13G2 Nx=1
+xq1n18 o1p bn tail1 gnd npn13G2 Nx=1
+xq1n19 o1p bn tail1 gnd npn13G2 Nx=1
+xq1n20 o1p bn tail1 gnd npn13G2 Nx=1
+xq1n21 o1p bn tail1 gnd npn13G2 Nx=1
+xq1n22 o1p bn tail1 gnd npn13G2 Nx=1
+xq1n23 o1p bn tail1 gnd npn13G2 Nx=1
+xq1n24 o1p bn tail1 gnd npn13G2 Nx=1
+xq1n25 o1p bn tail1 gnd npn13G2 Nx=1
+xq1n26 o1p bn tail1 gnd npn13G2 Nx=1
+xq1n27 o1p bn tail1 gnd npn13G2 Nx=1
+xq1n28 o1p bn tail1 gnd npn13G2 Nx=1
+xq1n29 o1p bn tail1 gnd npn13G2 Nx=1
+xq1n30 o1p bn tail1 gnd npn13G2 Nx=1
+xq1n31 o1p bn tail1 gnd npn13G2 Nx=1
+xq1n32 o1p bn tail1 gnd npn13G2 Nx=1
+xr1p vcc o1p gnd rppd w=4u l=16u    ; 1 kohm, gain near 5 holds the Miller load on the base rail to 0.5 pF; 64 um2 for 0.3 % matching
+xr1n vcc o1n gnd rppd w=4u l=16u
+xcw_o1p o1p gnd cparasitic c=15f
+xcw_o1n o1n gnd cparasitic c=15f
+
+* second stage
+* Eight a side, so its own offset is under 0.4 mV once divided by the first gain.
+xq2p1 o2n o1p tail2 gnd npn13G2 Nx=1
+xq2p2 o2n o1p tail2 gnd npn13G2 Nx=1
+xq2p3 o2n o1p tail2 gnd npn13G2 Nx=1
+xq2p4 o2n o1p tail2 gnd npn13G2 Nx=1
+xq2p5 o2n o1p tail2 gnd npn13G2 Nx=1
+xq2p6 o2n o1p tail2 gnd npn13G2 Nx=1
+xq2p7 o2n o1p tail2 gnd npn13G2 Nx=1
+xq2p8 o2n o1p tail2 gnd npn13G2 Nx=1
+xq2n1 o2p o1n tail2 gnd npn13G2 Nx=1
+xq2n2 o2p o1n tail2 gnd npn13G2 Nx=1
+xq2n3 o2p o1n tail2 gnd npn13G2 Nx=1
+xq2n4 o2p o1n tail2 gnd npn13G2 Nx=1
+xq2n5 o2p o1n tail2 gnd npn13G2 Nx=1
+xq2n6 o2p o1n tail2 gnd npn13G2 Nx=1
+xq2n7 o2p o1n tail2 gnd npn13G2 Nx=1
+xq2n8 o2p o1n tail2 gnd npn13G2 Nx=1
+xr2p vcc o2p gnd rppd w=2u l=22.8u    ; 3 kohm, 0.3 V drop, gain near 10
+xr2n vcc o2n gnd rppd w=2u l=22.8u
+xcw_o2p o2p gnd cparasitic c=6f
+xcw_o2n o2n gnd cparasitic c=6f
+
+* third stage
+* One more gain of about 9 ahead of the divider keeps the StrongARM's own
+* offset, up to 50 mV at 1.08 V and 100 C, to a few tenths of a mV at the input.
+xq3p1 o3n o2p tail3 gnd npn13G2 Nx=1
+xq3p2 o3n o2p tail3 gnd npn13G2 Nx=1
+xq3n1 o3p o2n tail3 gnd npn13G2 Nx=1
+xq3n2 o3p o2n tail3 gnd npn13G2 Nx=1
+xr3p vcc o3p gnd rppd w=2u l=19u    ; 2.5 kohm, 0.38 V with the divider current
+xr3n vcc o3n gnd rppd w=2u l=19u
+xcw_o3p o3p gnd cparasitic c=5f
+xcw_o3n o3n gnd cparasitic c=5f
+xcw_tail3 tail3 gnd cparasitic c=3f
+
+* level shift
+* A plain divider tracks VCC, so the latch inputs stay at 0.47 VCC (1.23 V at
+* 2.625 V) with the preamplifier off, whichever supply or bias comes first.
+* Its ratio error turns the 1 V common mode into a differential input of
+* the latch, so the four resistors are large rppd (about 0.1 % each).
+xrdtp o3p lp gnd rppd w=2u l=162u   ; 21 kohm top, light load on o3p
+xrdbp lp gnd gnd rppd w=2u l=144u   ; 19 kohm bottom, ratio 0.47
+xrdtn o3n ln gnd rppd w=2u l=162u
+xrdbn ln gnd gnd rppd w=2u l=144u
+xclp lp gnd cap_cmim w=3.6u l=3.6u   ; 20 fF soaks up the latch kickback
+xcln ln gnd cap_cmim w=3.6u l=3.6u
+xcw_lp lp gnd cparasitic c=3f
+xcw_ln ln gnd cparasitic c=3f
+
+* internal clock
+* Two small inverters soften the 20 ps strobe edge, so the precharge devices
+* kick the latch nodes less far above VDD_LOGIC.
+xmc1n clkb strobe gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06             ; small first stage, slow edge
+xmc1p clkb strobe vdd_logic vdd_logic sg13_lv_pmos w=0.6u l=0.13u ng=1 as=2.04e-13 ad=2.04e-13 ps=1.88e-06 pd=1.88e-06 ; twice the NMOS for a symmetric edge
+xmc2n clk clkb gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06                    ; drives tail and precharge
+xmc2p clk clkb vdd_logic vdd_logic sg13_lv_pmos w=2u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06        ; twice the NMOS
+xcw_clkb clkb gnd cparasitic c=2f
+xcw_clk clk gnd cparasitic c=4f
+
+* StrongARM latch
+xmtail tail clk gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06                   ; fast tail
+xmin1 x1 lp tail gnd sg13_lv_nmos w=2u l=0.5u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06                       ; long L for a few mV of latch offset
+xmin2 x2 ln tail gnd sg13_lv_nmos w=2u l=0.5u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06                       ; matches xmin1
+xmn1 o1 o2 x1 gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06                         ; minimum L for fast regeneration
+xmn2 o2 o1 x2 gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06                         ; matches xmn1
+xmp1 o1 o2 vdd_logic vdd_logic sg13_lv_pmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06            ; same width as xmn1, weaker
+xmp2 o2 o1 vdd_logic vdd_logic sg13_lv_pmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06            ; matches xmp1
+xmr1 o1 clk vdd_logic vdd_logic sg13_lv_pmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06         ; precharge in under 1 ns
+xmr2 o2 clk vdd_logic vdd_logic sg13_lv_pmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06         ; matches xmr1
+xcw_tail tail gnd cparasitic c=2f
+xcw_x1 x1 gnd cparasitic c=2f
+xcw_x2 x2 gnd cparasitic c=2f
+xcw_o1 o1 gnd cparasitic c=2f
+xcw_o2 o2 gnd cparasitic c=2f
+
+* SR latch
+* Inverters give o1 and o2 the same load whatever the latch holds. Wired
+* straight to the latch gates, the held state tipped the next decision.
+xmi1n set o1 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06                    ; small load on o1
+xmi1p set o1 vdd_logic vdd_logic sg13_lv_pmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06          ; twice the NMOS
+xmi2n reset o2 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06                  ; matches xmi1n
+xmi2p reset o2 vdd_logic vdd_logic sg13_lv_pmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06        ; matches xmi1p
+xmsqpa sqs reset vdd_logic vdd_logic sg13_lv_pmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06      ; stacked pair, twice the NMOS
+xmsqpb q qb sqs vdd_logic sg13_lv_pmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06                 ; stacked pair, twice the NMOS
+xmsqna q reset gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06                  ; small, state held only
+xmsqnb q qb gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06                     ; small, state held only
+xmsqbpa sqbs set vdd_logic vdd_logic sg13_lv_pmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06      ; stacked pair, twice the NMOS
+xmsqbpb qb q sqbs vdd_logic sg13_lv_pmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06               ; stacked pair, twice the NMOS
+xmsqbna qb set gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06                  ; small, state held only
+xmsqbnb qb q gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06                    ; small, state held only
+
+* output driver
+xmdn dec qb gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06                       ; drives the kit buffer and wire
+xmdp dec qb vdd_logic vdd_logic sg13_lv_pmos w=2u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06           ; twice the NMOS
+xcw_set set gnd cparasitic c=2f
+xcw_reset reset gnd cparasitic c=2f
+xcw_q q gnd cparasitic c=2f
+xcw_qb qb gnd cparasitic c=2f
+xcw_sqs sqs gnd cparasitic c=2f
+xcw_sqbs sqbs gnd cparasitic c=2f
+.ends comparator

@@ -1,0 +1,87 @@
+* itia: shunt-feedback input stage and its 1/4-scale DC replica
+
+.subckt itia in t ref lt f fb fr fbr vcc gnd ih ib
+
+* cascode half of the gain stage
+* Every device on IN is a unit of Nx=1 at about 0.5 mA, so that the replica can hold one unit of each.
+* Twelve units rather than sixteen run at a higher density for less capacitance on IN.
+xq1a c1 in gnd gnd npn13G2 Nx=1
+xq1b c1 in gnd gnd npn13G2 Nx=1
+xq1c c1 in gnd gnd npn13G2 Nx=1
+xq1d c1 in gnd gnd npn13G2 Nx=1
+xq2 t vcas c1 gnd npn13G2 Nx=4   $ Q1's density
+
+* common-emitter half on the tap
+* Four CE units against four cascode units. With eight the Miller charge held the stage to
+* 20 GHz at ss_hot, with none on the tap the loop peaks.
+xq3a tap in gnd gnd npn13G2 Nx=1
+xq3b tap in gnd gnd npn13G2 Nx=1
+xq4a tap in gnd gnd npn13G2 Nx=1
+xq4b tap in gnd gnd npn13G2 Nx=1
+
+* shared load
+xrl1 lt t gnd rppd w=4u l=2.4u   $ 165 ohm, sets the gain current to H/RL1
+xrl2 t tap gnd rppd w=4u l=3.12u   $ 214 ohm, tap window with half the gain current
+* The tap bypass lets the tap follow T above a few GHz. Without it the CE pair's collector pole
+* at the tap and its Miller charge cut the bandwidth.
+xctap t tap cap_cmim w=20u l=20u   $ 0.6 pF, 1 pF adds 0.2 dB of peaking for 0.3 GHz
+* The fixed 0.6 mA through RL2 keeps the tap drop inside 0.45 to 0.75 V over corners, where
+* a drop proportional to the headroom alone would overrun the window at ff_hot.
+xmtap tap ib gnd gnd sg13_hv_nmos w=24u l=0.5u ng=4 as=6.7p ad=5.0p ps=33u pd=25u   $ 6x ib
+
+* feedforward
+xq5a f in gnd gnd npn13G2 Nx=1
+xq5b f in gnd gnd npn13G2 Nx=1
+xq5c f in gnd gnd npn13G2 Nx=1
+xq5d f in gnd gnd npn13G2 Nx=1
+
+* feedback follower, its collector load and sink
+xq6 c6 t f gnd npn13G2 Nx=4   $ 2.5 mA with Q5's current
+xrc6 vcc c6 gnd rppd w=4u l=2.93u   $ 200 ohm, about 0.6 H below VCC
+xmf f ih gnd gnd sg13_hv_nmos w=20u l=0.5u ng=4 as=5.6p ad=4.2p ps=28u pd=21u   $ 5x ih
+
+* feedback resistor
+xrf fb in gnd rppd w=2u l=2u   $ 290 ohm, sets the transimpedance
+
+* replica, one unit for every four
+xr1 c1r inr gnd gnd npn13G2 Nx=1
+xr2 ref vcas c1r gnd npn13G2 Nx=1
+xr3 tapr inr gnd gnd npn13G2 Nx=1   $ stands for Q3 and Q4 together
+xr5 fr inr gnd gnd npn13G2 Nx=1
+xr6 c6r ref fr gnd npn13G2 Nx=1
+xrlr vcc ltr gnd rsil w=8u l=3.1u   $ 3.8 ohm, 4x the inductor's series R
+xrl1r ltr ref gnd rppd w=1u l=2.4u
+xrl2r ref tapr gnd rppd w=1u l=3.12u
+xmtapr tapr ib gnd gnd sg13_hv_nmos w=6u l=0.5u ng=1 as=2.1p ad=2.1p ps=12.7u pd=12.7u   $ 1.5x ib
+xrc6r vcc c6r gnd rppd w=1u l=2.93u
+xmfr fr ih gnd gnd sg13_hv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u   $ 1.25x ih
+xrfr fbr inr gnd rppd w=0.5u l=2u
+
+* headroom current input
+xmh ih ih gnd gnd sg13_hv_nmos w=4u l=0.5u ng=1 as=1.4p ad=1.4p ps=8.7u pd=8.7u
+xcih ih gnd cap_cmim w=10u l=10u   $ 150 fF, quiets the sink gates
+
+* cascode base, two diodes and 20 mV above them
+xmb ib ib gnd gnd sg13_hv_nmos w=4u l=0.5u ng=1 as=1.4p ad=1.4p ps=8.7u pd=8.7u
+xmbn pb ib gnd gnd sg13_hv_nmos w=4u l=0.5u ng=1 as=1.4p ad=1.4p ps=8.7u pd=8.7u
+xmbp pb pb vcc vcc sg13_hv_pmos w=10u l=0.5u ng=2 as=2.1p ad=2.1p ps=12u pd=12u
+xmbc vcas pb vcc vcc sg13_hv_pmos w=10u l=0.5u ng=2 as=2.1p ad=2.1p ps=12u pd=12u
+xrcas vcas d1 gnd rppd w=1u l=0.63u   $ 200 ohm, evens Vbc of Q1 and Q2
+xd1 d1 d1 d2 gnd npn13G2 Nx=1
+xd2 d2 d2 gnd gnd npn13G2 Nx=1
+xccas vcas gnd cap_cmim w=20u l=20u   $ 600 fF
+xcib ib gnd cap_cmim w=10u l=10u
+
+* wire loads
+xcw_in in gnd cparasitic c=5f   $ bases of 12 units and RF
+xcw_t t gnd cparasitic c=5f
+xcw_tap tap gnd cparasitic c=4f
+xcw_c1 c1 gnd cparasitic c=2f
+xcw_f f gnd cparasitic c=4f
+xcw_c6 c6 gnd cparasitic c=2f
+xcw_vcas vcas gnd cparasitic c=4f
+xcw_inr inr gnd cparasitic c=2f
+xcw_ref ref gnd cparasitic c=2f
+xcw_tapr tapr gnd cparasitic c=1f
+xcw_fr fr gnd cparasitic c=2f
+.ends itia

@@ -1,0 +1,40 @@
+* tia: top level of cleaneye-tia
+.subckt tia in outp outn vcc gnd vdd_logic iref code0 code1 code2 code3 code4 code5 strobe dec f fb fr fbr
+
+* bias
+xbias iref vcc gnd ib_itia ih_itia ib_conv ih_conv ib_buf ib_dac ib_cmp bias
+
+* input stage, its replica and the gain-stage peaking inductor
+xitia in t ref lt f fb fr fbr vcc gnd ih_itia ib_itia itia
+xlitia vcc lt inductor l=100p
+
+* converter with the DC balance DAC on its collectors
+xconv t ref cp cn mp mn vcc gnd ih_conv ib_conv converter
+xdac cp cn d0 d1 d2 d3 d4 d5 vcc vdd_logic gnd ib_dac dac
+
+* output buffer
+xbuf mp mn outp outn vcc gnd ib_buf buffer
+
+* offset comparator
+xcmp outp outn strobe_a dec_a vcc vdd_logic gnd ib_cmp comparator
+
+* logic boundary
+xbc0 d0 code0 vdd_logic gnd sg13g2_buf_1
+xbc1 d1 code1 vdd_logic gnd sg13g2_buf_1
+xbc2 d2 code2 vdd_logic gnd sg13g2_buf_1
+xbc3 d3 code3 vdd_logic gnd sg13g2_buf_1
+xbc4 d4 code4 vdd_logic gnd sg13g2_buf_1
+xbc5 d5 code5 vdd_logic gnd sg13g2_buf_1
+xbs strobe_a strobe vdd_logic gnd sg13g2_buf_2
+xbd dec dec_a vdd_logic gnd sg13g2_buf_1
+
+* wire loads between blocks
+xcw_t t gnd cparasitic c=8f        $ itia to converter, about 40 um
+xcw_ref ref gnd cparasitic c=5f
+xcw_cp cp gnd cparasitic c=6f      $ DAC outputs reach the converter collectors
+xcw_cn cn gnd cparasitic c=6f
+xcw_mp mp gnd cparasitic c=5f
+xcw_mn mn gnd cparasitic c=5f
+xcw_op outp gnd cparasitic c=10f   $ buffer to pad and comparator
+xcw_on outn gnd cparasitic c=10f
+.ends tia

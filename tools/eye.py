@@ -1,0 +1,125 @@
+"""Eye opening, bit errors and latency of the system bench's differential output."""
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import numpy
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import prbs  # noqa: E402
+
+PHASES = 64
+
+
+class MeasurementError(Exception):
+    pass
+
+
+def read_record(path):
+    """Columns time, OUTP - OUTN and DONE from an ngspice wrdata file."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: not a row of numbers: {line[:60]!r}") from None
+        if len(values) not in (4, 6) or not all(map(math.isfinite, values)):
+            raise MeasurementError(f"{path}:{number}: expected time, value pairs for OUTP - OUTN and DONE")
+        rows.append((values[0], values[1], values[3]))
+    if len(rows) < 2:
+        raise MeasurementError(f"{path}: too few rows")
+    record = numpy.array(rows)
+    if numpy.any(numpy.diff(record[:, 0]) < 0):
+        raise MeasurementError(f"{path}: time runs backwards")
+    return record
+
+
+def done_time(time, done, threshold):
+    """When DONE first rises through the threshold, or None."""
+    above = numpy.nonzero(done > threshold)[0]
+    return float(time[above[0]]) if len(above) else None
+
+
+def measure(time, differential, bits, start, unit_interval, periods=2):
+    """Eye figures at the best sampling phase over the last `periods` pattern periods of the record.
+
+    bits holds one period of the sent pattern, bit k lasting from start + k UI, repeated from then on.
+    """
+    span = prbs.PERIOD * periods
+    step = unit_interval / PHASES
+    grid = numpy.arange(start, time[-1], step)
+    if len(grid) < (span + prbs.PERIOD) * PHASES:
+        raise MeasurementError(f"the record after the data start holds {len(grid) // PHASES} unit intervals; "
+                               f"{span + prbs.PERIOD} are needed")
+    wave = numpy.interp(grid, time, differential)
+    symbols = numpy.repeat(2.0 * numpy.asarray(bits[:prbs.PERIOD], dtype=float) - 1.0, PHASES)
+
+    # latency: the delay in [0, one period) that best matches the sent pattern, by circular correlation
+    tail = wave[-prbs.PERIOD * PHASES:] - wave[-prbs.PERIOD * PHASES:].mean()
+    offset_of_tail = len(wave) - prbs.PERIOD * PHASES
+    scores = [numpy.dot(tail, numpy.roll(symbols, shift - offset_of_tail)) for shift in range(prbs.PERIOD * PHASES)]
+    delay = int(numpy.argmax(scores))
+
+    # the last `span` whole bits that the record holds after the delay
+    last = (len(wave) - delay) // PHASES
+    first = last - span
+    if first < 0:
+        raise MeasurementError("the record is shorter than the latency plus the measured periods")
+    sent = numpy.array([bits[index % prbs.PERIOD] for index in range(first, last)], dtype=bool)
+
+    best = None
+    for phase in range(PHASES):
+        samples = wave[delay + numpy.arange(first, last) * PHASES + phase]
+        ones, zeros = samples[sent], samples[~sent]
+        opening = ones.min() - zeros.max()
+        if best is None or opening > best[0]:
+            best = (opening, phase, samples, ones, zeros)
+    opening, phase, samples, ones, zeros = best
+    swing = ones.mean() - zeros.mean()
+    threshold = (ones.mean() + zeros.mean()) / 2
+    errors = int(numpy.count_nonzero((samples > threshold) != sent))
+    return {
+        "eye_pct": 100.0 * opening / swing if swing > 0 else -100.0,
+        "bit_errors": errors,
+        "latency_ps": delay * step * 1e12,
+        "phase_ui": phase / PHASES,
+        "swing_mv": swing * 1e3,
+        "bits": span,
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Eye opening and bit errors of a PRBS7 record.")
+    parser.add_argument("record", help="wrdata file: time, OUTP - OUTN, time, DONE")
+    parser.add_argument("--start", type=float, required=True, help="data start, s")
+    parser.add_argument("--ui", type=float, default=40e-12)
+    parser.add_argument("--seed", type=lambda text: int(text, 0), default=0x5A)
+    parser.add_argument("--done-threshold", type=float, default=0.6)
+    args = parser.parse_args(argv)
+    try:
+        record = read_record(args.record)
+        time, differential, done = record[:, 0], record[:, 1], record[:, 2]
+        bits = prbs.prbs7(args.seed, prbs.PERIOD)
+        figures = measure(time, differential, bits, args.start, args.ui)
+        finished = done_time(time, done, args.done_threshold)
+        if finished is None or finished > args.start:
+            figures["bit_errors"] = figures["bits"]
+        figures["done_ns"] = finished * 1e9 if finished is not None else -1.0
+    except MeasurementError as error:
+        print(f"eye: error: {error}", file=sys.stderr)
+        return 1
+    for name in ("eye_pct", "bit_errors", "latency_ps", "phase_ui", "swing_mv", "done_ns"):
+        print(f"{name} = {figures[name]:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
