@@ -28,7 +28,7 @@ cdone done 0 5f
 .option method=gear reltol=1e-4
 .control
 save v(outp) v(outn) v(done) v(vcc) v(vdd_logic) i(vcc) i(vlogic) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
-tran 2p 145.5n
+tran 10p 145.5n
 let logic_supply = vecmax(v(vdd_logic))
 
 * dark offset just before data

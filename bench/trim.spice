@@ -24,7 +24,7 @@ cdone done 0 5f
 .option method=gear reltol=1e-4
 .control
 save v(outp) v(outn) v(done) v(vdd_logic) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
-tran 5p 102n
+tran 10p 102n
 let logic_supply = vecmax(v(vdd_logic))
 
 let diff = v(outp) - v(outn)

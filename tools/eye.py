@@ -48,32 +48,32 @@ def done_time(time, done, threshold):
     return float(time[above[0]]) if len(above) else None
 
 
-def measure(time, differential, bits, start, unit_interval, periods=2):
-    """Eye figures at the best sampling phase over the last `periods` pattern periods of the record.
+def measure(time, differential, bits, start, unit_interval, sent_periods, periods=2, max_latency_ui=5):
+    """Eye figures at the best sampling phase over the last `periods` of the `sent_periods` pattern periods.
 
-    bits holds one period of the sent pattern, bit k lasting from start + k UI, repeated from then on.
+    bits holds one period of the sent pattern, bit k lasting from start + k UI, repeated for
+    sent_periods periods. The record may run on after the data stops, and that part is never judged.
     """
-    span = prbs.PERIOD * periods
+    if sent_periods < periods + 1:
+        raise MeasurementError(f"{sent_periods} periods sent; the first settles and {periods} are measured")
     step = unit_interval / PHASES
+    sent_bits = sent_periods * prbs.PERIOD
+    first, last = sent_bits - periods * prbs.PERIOD, sent_bits
+    longest_delay = max_latency_ui * PHASES
     grid = numpy.arange(start, time[-1], step)
-    if len(grid) < (span + prbs.PERIOD) * PHASES:
+    if len(grid) < last * PHASES + longest_delay:
         raise MeasurementError(f"the record after the data start holds {len(grid) // PHASES} unit intervals; "
-                               f"{span + prbs.PERIOD} are needed")
+                               f"{last + max_latency_ui} are needed")
     wave = numpy.interp(grid, time, differential)
-    symbols = numpy.repeat(2.0 * numpy.asarray(bits[:prbs.PERIOD], dtype=float) - 1.0, PHASES)
-
-    # latency: the delay in [0, one period) that best matches the sent pattern, by circular correlation
-    tail = wave[-prbs.PERIOD * PHASES:] - wave[-prbs.PERIOD * PHASES:].mean()
-    offset_of_tail = len(wave) - prbs.PERIOD * PHASES
-    scores = [numpy.dot(tail, numpy.roll(symbols, shift - offset_of_tail)) for shift in range(prbs.PERIOD * PHASES)]
-    delay = int(numpy.argmax(scores))
-
-    # the last `span` whole bits that the record holds after the delay
-    last = (len(wave) - delay) // PHASES
-    first = last - span
-    if first < 0:
-        raise MeasurementError("the record is shorter than the latency plus the measured periods")
     sent = numpy.array([bits[index % prbs.PERIOD] for index in range(first, last)], dtype=bool)
+    symbols = numpy.repeat(2.0 * sent.astype(float) - 1.0, PHASES)
+
+    # latency: the delay within max_latency_ui that best matches the measured bits
+    scores = []
+    for delay in range(longest_delay):
+        window = wave[delay + first * PHASES:delay + last * PHASES]
+        scores.append(numpy.dot(window - window.mean(), symbols))
+    delay = int(numpy.argmax(scores))
 
     best = None
     for phase in range(PHASES):
@@ -92,7 +92,7 @@ def measure(time, differential, bits, start, unit_interval, periods=2):
         "latency_ps": delay * step * 1e12,
         "phase_ui": phase / PHASES,
         "swing_mv": swing * 1e3,
-        "bits": span,
+        "bits": last - first,
     }
 
 
@@ -100,6 +100,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Eye opening and bit errors of a PRBS7 record.")
     parser.add_argument("record", help="wrdata file: time, OUTP - OUTN, time, DONE")
     parser.add_argument("--start", type=float, required=True, help="data start, s")
+    parser.add_argument("--sent-periods", type=int, required=True, help="pattern periods that the source sends")
     parser.add_argument("--ui", type=float, default=40e-12)
     parser.add_argument("--seed", type=lambda text: int(text, 0), default=0x5A)
     parser.add_argument("--done-threshold", type=float, default=0.6)
@@ -108,7 +109,7 @@ def main(argv=None):
         record = read_record(args.record)
         time, differential, done = record[:, 0], record[:, 1], record[:, 2]
         bits = prbs.prbs7(args.seed, prbs.PERIOD)
-        figures = measure(time, differential, bits, args.start, args.ui)
+        figures = measure(time, differential, bits, args.start, args.ui, args.sent_periods)
         finished = done_time(time, done, args.done_threshold)
         if finished is None or finished > args.start:
             figures["bit_errors"] = figures["bits"]
