@@ -5,11 +5,11 @@
 .param vcc_start=1 logic_start=1 iref_start=1
 
 * supplies
-vcc vcc 0 dc {vdd} pwl(0 {vcc_start*vdd} {t_vcc+1p} {vcc_start*vdd} {t_vcc+t_ramp} {vdd})
-vlogic vdd_logic 0 dc {vdd_logic} pwl(0 {logic_start*vdd_logic} {t_logic+1p} {logic_start*vdd_logic} {t_logic+t_ramp} {vdd_logic})
+vcc vcc 0 dc {vcc_start*vdd} pwl(0 {vcc_start*vdd} {t_vcc+1p} {vcc_start*vdd} {t_vcc+t_ramp} {vdd})
+vlogic vdd_logic 0 dc {logic_start*vdd_logic} pwl(0 {logic_start*vdd_logic} {t_logic+1p} {logic_start*vdd_logic} {t_logic+t_ramp} {vdd_logic})
 
 * reference current, sunk by the bias block's NMOS diode
-iref vcc iref dc 100u pwl(0 {iref_start*100u} {t_iref+1p} {iref_start*100u} {t_iref+t_ramp} 100u)
+iref vcc iref dc {iref_start*100u} pwl(0 {iref_start*100u} {t_iref+1p} {iref_start*100u} {t_iref+t_ramp} 100u)
 
 * photodiode (Cj, Rs), pad (Cp), bond wire (Lb) and input pad (Cin)
 cj pdj 0 30f

@@ -7,7 +7,14 @@
 .param t_vcc=1n t_logic=40n t_iref=80n t_ramp=10n vcc_start=0 logic_start=0 iref_start=0
 
 * the logic's outputs follow its own supply: mid code, strobe low
-xdut in outp outn vcc 0 vdd_logic iref 0 0 0 0 0 vdd_logic 0 dec f f fr fr tia
+xdut in outp outn vcc 0 vdd_logic iref code0 code1 code2 code3 code4 code5 strobe dec f f fr fr tia
+vcode0 code0 0 0
+vcode1 code1 0 0
+vcode2 code2 0 0
+vcode3 code3 0 0
+vcode4 code4 0 0
+vcode5 code5 vdd_logic 0
+vstrobe strobe 0 0
 iph 0 pdj dc 0
 cdec dec 0 2f
 

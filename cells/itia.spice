@@ -62,8 +62,10 @@ xmh ih ih gnd gnd sg13_hv_nmos w=4u l=0.5u ng=1 as=1.4p ad=1.4p ps=8.7u pd=8.7u
 xcih ih gnd cap_cmim w=10u l=10u   $ 150 fF, quiets the sink gates
 
 * cascode base, two diodes and 20 mV above them
+* The diodes take their current from I_H, which exists as soon as VCC does. Fed from IREF, the
+* cascode stayed off while the bias came up, and the stage then rang near 48 GHz.
 xmb ib ib gnd gnd sg13_hv_nmos w=4u l=0.5u ng=1 as=1.4p ad=1.4p ps=8.7u pd=8.7u
-xmbn pb ib gnd gnd sg13_hv_nmos w=4u l=0.5u ng=1 as=1.4p ad=1.4p ps=8.7u pd=8.7u
+xmbn pb ih gnd gnd sg13_hv_nmos w=4u l=0.5u ng=1 as=1.4p ad=1.4p ps=8.7u pd=8.7u
 xmbp pb pb vcc vcc sg13_hv_pmos w=10u l=0.5u ng=2 as=2.1p ad=2.1p ps=12u pd=12u
 xmbc vcas pb vcc vcc sg13_hv_pmos w=10u l=0.5u ng=2 as=2.1p ad=2.1p ps=12u pd=12u
 xrcas vcas d1 gnd rppd w=1u l=0.63u   $ 200 ohm, evens Vbc of Q1 and Q2

@@ -88,8 +88,12 @@ covers the case; whether it passes today is in the README's results table and in
      - The replica is a second feedback loop with no photodiode at its input; an oscillation there
        would be hidden by the 100 MHz filter and removed by the trim.
      - medium
-     - The stab bench breaks the replica's loop too and reports the smaller margin.
-     - ``loop_stability`` (``pm_deg`` is the smaller of ``pm_main_deg`` and ``pm_replica_deg``).
+     - The stab bench breaks the replica's loop too and reports the smaller margin. The replica's
+       margin is 81 to 84 degrees at the operating point. During the supply ramp, however, both
+       loops rang (the replica near 48 GHz) while the cascode base lagged, so the cascode diodes
+       now take their current from I_H, which exists as soon as VCC does.
+     - ``loop_stability`` (``pm_deg`` is the smaller of ``pm_main_deg`` and ``pm_replica_deg``);
+       the supply ramps of the system and ramp testbenches.
    * - C2
      - lv devices were held to 1.32 V only with both supplies up, while VCC can reach 2.625 V before
        VDD_LOGIC or the bias currents exist.
