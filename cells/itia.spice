@@ -62,15 +62,16 @@ xmh ih ih gnd gnd sg13_hv_nmos w=4u l=0.5u ng=1 as=1.4p ad=1.4p ps=8.7u pd=8.7u
 xcih ih gnd cap_cmim w=10u l=10u   $ 150 fF, quiets the sink gates
 
 * cascode base, two diodes and 20 mV above them
-* The diodes take their current from I_H, which exists as soon as VCC does. Fed from IREF, the
-* cascode stayed off while the bias came up, and the stage then rang near 48 GHz.
+* The diodes take their current from I_H, which exists as soon as VCC does, and 400 uA of it so
+* that the 600 fF charges in about 2.5 ns. Fed with 100 uA from IREF, the cascode stayed off for
+* some 10 ns after the ramp, and the common-emitter half alone rang near 48 GHz.
 xmb ib ib gnd gnd sg13_hv_nmos w=4u l=0.5u ng=1 as=1.4p ad=1.4p ps=8.7u pd=8.7u
 xmbn pb ih gnd gnd sg13_hv_nmos w=4u l=0.5u ng=1 as=1.4p ad=1.4p ps=8.7u pd=8.7u
 xmbp pb pb vcc vcc sg13_hv_pmos w=10u l=0.5u ng=2 as=2.1p ad=2.1p ps=12u pd=12u
-xmbc vcas pb vcc vcc sg13_hv_pmos w=10u l=0.5u ng=2 as=2.1p ad=2.1p ps=12u pd=12u
-xrcas vcas d1 gnd rppd w=1u l=0.63u   $ 200 ohm, evens Vbc of Q1 and Q2
-xd1 d1 d1 d2 gnd npn13G2 Nx=1
-xd2 d2 d2 gnd gnd npn13G2 Nx=1
+xmbc vcas pb vcc vcc sg13_hv_pmos w=40u l=0.5u ng=8 as=7.6p ad=6.8p ps=48u pd=40u   $ 4x I_H
+xrcas vcas d1 gnd rppd w=4u l=0.63u   $ 50 ohm, evens Vbc of Q1 and Q2
+xd1 d1 d1 d2 gnd npn13G2 Nx=4   $ four times the area for four times the current
+xd2 d2 d2 gnd gnd npn13G2 Nx=4
 xccas vcas gnd cap_cmim w=20u l=20u   $ 600 fF
 xcib ib gnd cap_cmim w=10u l=10u
 

@@ -46,13 +46,13 @@ Voltages are in volts to ground unless the row says otherwise.
      - 0.571
      - 0.579
      - 0.621
-     - 0.722
+     - 0.721
    * - Q6 collector
      - 1.996
      - 1.878
      - 1.989
-     - 2.061
-     - 1.933
+     - 2.062
+     - 1.934
    * - Converter emitters
      - 0.879
      - 0.789
@@ -87,8 +87,8 @@ Voltages are in volts to ground unless the row says otherwise.
      - 25.6
      - 28.8
      - 32.4
-     - 35.5
-     - 41.7
+     - 35.6
+     - 41.8
    * - Largest Vce at 2.625 V
      - 1.442
      - 1.475
@@ -98,9 +98,9 @@ Voltages are in volts to ground unless the row says otherwise.
    * - Largest Vce at 2.375 V
      - 1.306
      - 1.315
+     - 1.272
      - 1.273
-     - 1.273
-     - 1.291
+     - 1.292
    * - Largest forward Vbc
      - 0.661
      - 0.649
@@ -124,7 +124,7 @@ Where the topology does not close yet
 
 The signal path closes at all five corners. The operating point converges, the tap drop stays
 inside its window (0.470 V at ss_cold is the tightest), and the bandwidth, transimpedance, peaking,
-noise and phase margin rows hold on the schematic. Two things do not close yet:
+noise and phase margin rows hold on the schematic. Three things do not close yet:
 
 - The comparator preamplifier's third stage (xcmp.xq3p1 and its partner) runs with its base-collector
   junction forward biased by 0.61 to 0.66 V at every corner, even dark. The stage is saturated, so it
@@ -135,3 +135,7 @@ noise and phase margin rows hold on the schematic. Two things do not close yet:
   the rail by the kit buffer and is kicked about 1.8 mV above it during 0.5 mApp data. Any coupling
   into a gate held at the rail breaks the 1.32 V row there, so the switch gates need a drive level
   below the rail. The row stands in the pending list.
+- During power-up with IREF late (ramp testbench, ff_hot), the stage carries little current before
+  IREF arrives, T sits near VCC and the cascode Q2 sees 1.75 V from collector to emitter. The
+  steady state holds 1.5 V at every corner, but the power-up state does not yet. The row
+  ``collector_emitter_ramp`` holds it and stands in the pending list.
