@@ -99,5 +99,7 @@ covers the case; whether it passes today is in the README's results table and in
        VDD_LOGIC or the bias currents exist.
      - medium
      - The ramp bench runs VCC first and VDD_LOGIC first, with IREF late, and watches every sg13_lv
-       device of the IP.
-     - ``lv_terminals_ramp`` at ff_cold and ff_hot.
+       device and every npn13G2 of the IP. The latch inputs stay below VDD_LOGIC, but the DAC's
+       switch gate lines are kicked a few millivolts above it, and with VCC up before IREF the
+       cascode Q2 sees up to 1.88 V. Neither is fixed yet, and both rows are pending.
+     - ``lv_terminals_ramp`` and ``collector_emitter_ramp`` at ff_cold and ff_hot.

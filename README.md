@@ -22,7 +22,25 @@ from the schematic.
 
 ## Results
 
-RESULTS
+Every figure below comes from the schematic (all blocks as transistors, with estimated wire
+loads), in the CI run of `signoff run signoff/tia.toml` named under CI time, at the five locked
+corners. Where a row runs over mismatch samples, the cell holds the worst sample at that corner
+(for the comparator, the larger side of mean ± 3σ over 20 samples).
+
+TABLE
+
+The locked rows of the specification that are built are all met on the schematic. The rows of the
+real-number model, the logic bench and the OpenROAD flow are not built yet, and no block is drawn,
+so none of the binding rows has been judged on an extracted core. Four project rows are missed
+(`lv_terminals`, `lv_terminals_ramp`, `collector_emitter_ramp`, `lv_terminals_strobing`), and
+the stretch bandwidth of 20 GHz is missed at ss_hot. Each open item is in `signoff/pending` with
+its reason, and doc/dc_levels.rst gives the operating point at each corner and what does not
+close yet.
+
+Two circuit faults are planted as patches under tests/faults/ and must be caught by CI. The
+comparator with swapped inputs trims the wrong way and fails `dark_offset_typical`. The feedback
+resistor drawn at twice its length fails `bandwidth` (12.1 GHz at ss_hot). It cannot fail
+`transimpedance`, because that row has only a minimum and the longer resistor raises the gain.
 
 ## Building and checking
 
