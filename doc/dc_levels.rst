@@ -2,8 +2,8 @@ DC levels at the corners
 ========================
 
 The table below is the operating point of the whole circuit, dark, with the DAC at mid code (100000).
-Each column comes from the stress testbench (``signoff sim signoff/tia.toml stress --corner C``) run
-on the schematic at that corner, with its supply and temperature. The largest Vce, forward Vbc and
+Each column comes from the stress testbench at that corner, with its supply and temperature, as
+run on the schematic by ``signoff run signoff/tia.toml`` in the CI run named in the README. The largest Vce, forward Vbc and
 sg13_lv terminal voltage also include the 0.5 mApp PRBS7 transient that follows the operating point.
 Voltages are in volts to ground unless the row says otherwise.
 
@@ -84,11 +84,11 @@ Voltages are in volts to ground unless the row says otherwise.
      - 2.482
      - 2.430
    * - Current from VCC (mA)
-     - 25.6
-     - 28.8
-     - 32.4
-     - 35.6
-     - 41.8
+     - 25.8
+     - 29.0
+     - 32.7
+     - 35.9
+     - 42.2
    * - Largest Vce at 2.625 V
      - 1.442
      - 1.475

@@ -23,18 +23,46 @@ from the schematic.
 ## Results
 
 Every figure below comes from the schematic (all blocks as transistors, with estimated wire
-loads), in the CI run of `signoff run signoff/tia.toml` named under CI time, at the five locked
+loads), in the CI run of `signoff run signoff/tia.toml` named under CI time (commit 16c18d1), at the five locked
 corners. Where a row runs over mismatch samples, the cell holds the worst sample at that corner
-(for the comparator, the larger side of mean ± 3σ over 20 samples).
+(for the comparator, the larger side of mean ± 3σ over 20 samples). The function rows count bit
+errors over the last 254 bits of PRBS7 after start-up and trim.
 
-TABLE
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| transimpedance | ≥ 48 dBohm | 52.86 | 50.73 | 51.82 | 54.58 | 54.1 |
+| bandwidth | ≥ 15 GHz | 26.67 | 21.63 | 19.83 | 37.4 | 32.64 |
+| peaking | ≤ 2 dB | 0.5563 | 0.4023 | 0.466 | 0.6365 | 0.7846 |
+| input_noise | ≤ 3 uA | 1.758 | 1.684 | 1.957 | 1.592 | 1.959 |
+| offset_trimmed | ≤ 8 mV | 2.426 | 2.584 | 2.064 | 1.947 | 2.155 |
+| eye_opening | ≥ 70 % | 89.52 | 98.08 | 96.42 | 88.9 | 89.38 |
+| power | ≤ 110 mW | 81.8 | – | – | – | – |
+| offset_untrimmed | reported | 32.29 | 23.97 | 39.12 | 31.64 | 47.46 |
+| bandwidth_stretch | ≥ 20 GHz (stretch) | 26.67 | 21.63 | 19.83 | 37.4 | 32.64 |
+| input_noise_stretch | ≤ 2 uA (stretch) | 1.758 | 1.684 | 1.957 | 1.592 | 1.959 |
+| function_typical | ≤ 0 | 0 | – | – | – | – |
+| function | ≤ 0 | 0 | 0 | 0 | 0 | 0 |
+| loop_stability | ≥ 45 deg | 65.28 | 66.13 | 66.86 | 64.51 | 64.63 |
+| collector_emitter | ≤ 1.5 V | 1.452 | 1.442 | 1.475 | 1.451 | 1.461 |
+| collector_emitter_low_supply | ≤ 1.5 V | 1.272 | 1.306 | 1.315 | 1.273 | 1.292 |
+| lv_terminals | ≤ 1.32 V | 1.223 | 1.081 | 1.081 | 1.322 | 1.322 |
+| lv_terminals_ramp | ≤ 1.32 V | – | – | – | 1.323 | 1.323 |
+| collector_emitter_ramp | ≤ 1.5 V | – | – | – | 1.883 | 1.743 |
+| lv_terminals_strobing | ≤ 1.32 V | 1.33 | 1.199 | 1.187 | 1.47 | 1.447 |
+| dark_offset_typical | ≤ 8 mV | 1.67 | – | – | – | – |
+| dark_offset | ≤ 8 mV | 1.67 | 0.9181 | 1.6 | 0.9418 | 0.3882 |
+| comparator_offset | ≤ 3.5 mV | 2.11 | – | – | – | – |
+| dac_range | ≥ 100 mV | 129 | 127.9 | 109.4 | 140 | 117.7 |
+| itia_bandwidth | ≥ 30 GHz (stretch) | 37.99 | 26.91 | 24.49 | 62.37 | 60.6 |
+| converter_bandwidth | ≥ 40 GHz (stretch) | 43.52 | 37.9 | 36.18 | 51.48 | 50.94 |
+| buffer_bandwidth | ≥ 40 GHz (stretch) | 71.26 | 67.79 | 63.8 | 77.85 | 73.03 |
 
 The locked rows of the specification that are built are all met on the schematic. The rows of the
 real-number model, the logic bench and the OpenROAD flow are not built yet, and no block is drawn,
 so none of the binding rows has been judged on an extracted core. Four project rows are missed
 (`lv_terminals`, `lv_terminals_ramp`, `collector_emitter_ramp`, `lv_terminals_strobing`), and
 the stretch bandwidth of 20 GHz is missed at ss_hot. Each open item is in `signoff/pending` with
-its reason, and doc/dc_levels.rst gives the operating point at each corner and what does not
+its reason, and "DC levels at the corners" in doc/ gives the operating point at each corner and what does not
 close yet.
 
 Two circuit faults are planted as patches under tests/faults/ and must be caught by CI. The
@@ -86,11 +114,40 @@ failed item stands in `signoff/pending` with its reason. That list is printed at
   VCC - T, through a current (VCC - 2 Vbe)/R_H from the bias block. A fixed drop cannot stay below
   1.5 V at ff_hot and out of saturation at ss_cold at once.
 - The reference side of the converter comes from a 1/4-scale replica of the input stage through a
-  100 MHz filter, and the DC balance is trimmed once at start-up by a 6-bit DAC, rather than held
-  by a continuous offset loop.
+  100 MHz filter, and the DC balance is set once at start-up, with the photodiode dark, by a 6-bit
+  DAC under a successive-approximation search.
 - Transmission-line sections become lumped inductors with a Q of 10 at 15 GHz. The split gain
   stage and the feedforward transistor whose Cbc sits across RF stay as in the reference.
 
 ## CI time
 
-CITIME
+The results table above and the table of DC levels in doc/ come from one CI run: `bash .ci/run` on a clean clone of
+commit 16c18d1, with an empty HOME, on an 8-core machine, on 2026-12-20. Later commits change
+documents and tests only. The run ended SIGNOFF OPEN, with both planted faults caught.
+
+CI aims at 30 minutes on 8 cores and does not meet it yet. That run took 50 minutes of wall time
+and 280 CPU-minutes (`time`). Each simulation runs on one thread, so the summed run time of a bench below is close
+to its CPU time. The last column is when the bench's last run ended, counted from the first run's
+start. Run times are read from the file times of each run folder.
+
+| Bench | Runs | Summed run time (min) | Longest run (min) | Done after (min) |
+|---|---|---|---|---|
+| ac | 5 | 0.5 | 0.1 | 0.1 |
+| buffer_block | 5 | 0.0 | 0.0 | 34.0 |
+| comparator | 25 | 44.0 | 2.2 | 35.1 |
+| converter_block | 5 | 0.3 | 0.1 | 34.0 |
+| dac_sweep | 5 | 0.8 | 0.4 | 33.9 |
+| itia_block | 5 | 0.1 | 0.1 | 33.9 |
+| noise | 5 | 1.2 | 0.3 | 0.3 |
+| ramp | 2 | 9.1 | 4.7 | 27.7 |
+| stab | 5 | 1.0 | 0.3 | 15.4 |
+| stress | 15 | 20.8 | 1.7 | 23.1 |
+| system | 5 | 81.0 | 19.3 | 33.5 |
+| trim | 50 | 115.9 | 3.3 | 16.1 |
+| fault: comparator_swapped | 1 | 14.9 | 14.9 | 50.0 |
+| fault: rf_double_length | 5 | 0.4 | 0.1 | 35.3 |
+
+The system bench dominates. About a third of its steps fall in the first 20 ns, where the input
+stage still rings during the supply ramp (see the note on input stage ringing in doc/notes), and another third in
+the 15.5 ns of 25 Gb/s data with 12 ps edges (ff_hot: 15500 and 14400 of 43900 steps). The swapped-comparator fault reruns that bench at tt after the main runs, which
+adds its whole length to the wall time.
