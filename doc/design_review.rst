@@ -89,7 +89,7 @@ covers the case; whether it passes today is in the README's results table and in
        would be hidden by the 100 MHz filter and removed by the trim.
      - medium
      - The stab bench breaks the replica's loop too and reports the smaller margin. The replica's
-       margin is 81 to 84 degrees at the operating point. During the supply ramp, however, both
+       margin is 81.2 to 83.6 degrees at the operating point (stab testbench on the schematic). During the supply ramp, however, both
        loops rang (the replica near 48 GHz) while the cascode base lagged, so the cascode diodes
        now take their current from I_H, which exists as soon as VCC does.
      - ``loop_stability`` (``pm_deg`` is the smaller of ``pm_main_deg`` and ``pm_replica_deg``);

@@ -1,0 +1,14 @@
+# Cascode Vce during power-up with IREF late
+
+The ramp testbench raises VCC first and applies IREF 80 ns later. Until IREF arrives the input
+stage carries only the currents that I_H sets, the load drop is small and T sits near VCC. The
+cascode base is already up from I_H, so Q2's emitter sits one Vbe below it, and Q2 sees T minus
+that level across collector and emitter: 1.88 V at ff_cold and 1.74 V at ff_hot in the CI run,
+against 1.5 V. The state before the cascode base was fed from I_H was not measured, because the
+ramp testbench did not finish then. The steady state holds 1.5 V at every corner. A fix could
+give the gain stage part of its current from I_H, or clamp T, before IREF arrives. The row
+collector_emitter_ramp is on the pending list.
+
+The ramp testbench first tied the code inputs straight to ground and VDD_LOGIC, so the generated
+probes, which name the code nets, failed to parse. It now drives named code nets from 0 V sources.
+Before the start-up ringing was shortened, the same testbench did not finish within 30 minutes.
