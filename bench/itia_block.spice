@@ -1,8 +1,9 @@
 * itia_block: transimpedance, bandwidth, input resistance and DC levels of itia
 
 vcc vcc 0 dc {vdd}
-iib vcc ib dc 100u
-iih vcc ih dc {100u*(vdd-1.76)/0.74}
+* bias block from the bench reference, so that I_H follows the corner
+iref vcc iref dc 100u
+xbias iref vcc 0 ib ih 0 0 0 0 0 bias
 
 * photodiode, pad and bond wire
 iph 0 pdj dc 0 ac 1
@@ -21,8 +22,8 @@ xcr ref 0 cparasitic c=30f
 * second copy driven straight into IN for the input resistance
 vcc2 vcc2 0 dc {vdd}
 iin 0 in2 dc 0 ac 1
-iib2 vcc2 ib2 dc 100u
-iih2 vcc2 ih2 dc {100u*(vdd-1.76)/0.74}
+iref2 vcc2 iref2 dc 100u
+xbias2 iref2 vcc2 0 ib2 ih2 0 0 0 0 0 bias
 xitia2 in2 t2 ref2 lt2 f2 f2 fr2 fr2 vcc2 0 ih2 ib2 itia
 xlitia2 vcc2 lt2 inductor l=100p
 xct2 t2 0 cparasitic c=30f

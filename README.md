@@ -53,9 +53,13 @@ errors over the last 254 bits of PRBS7 after start-up and trim.
 | dark_offset | ≤ 8 mV | 1.67 | 0.9181 | 1.6 | 0.9418 | 0.3882 |
 | comparator_offset | ≤ 3.5 mV | 2.11 | – | – | – | – |
 | dac_range | ≥ 100 mV | 129 | 127.9 | 109.4 | 140 | 117.7 |
-| itia_bandwidth | ≥ 30 GHz (stretch) | 37.99 | 26.91 | 24.49 | 62.37 | 60.6 |
+| itia_bandwidth ¹ | ≥ 30 GHz (stretch) | 37.89 | 26.9 | 24.47 | 62.35 | 60.57 |
 | converter_bandwidth | ≥ 40 GHz (stretch) | 43.52 | 37.9 | 36.18 | 51.48 | 50.94 |
 | buffer_bandwidth | ≥ 40 GHz (stretch) | 71.26 | 67.79 | 63.8 | 77.85 | 73.03 |
+
+¹ After the CI run, the itia block testbench was changed to take its bias from the bias block
+rather than from ideal sources sized for tt. This row comes from `signoff sim signoff/tia.toml
+itia_block` on the schematic, run at the commit that made that change.
 
 The locked rows of the specification that are built are all met on the schematic. The rows of the
 real-number model, the logic bench and the OpenROAD flow are not built yet, and no block is drawn,
@@ -123,7 +127,7 @@ failed item stands in `signoff/pending` with its reason. That list is printed at
 
 The results table above and the table of DC levels in doc/ come from one CI run: `bash .ci/run` on a clean clone of
 commit 16c18d1, with an empty HOME, on an 8-core machine, on 2026-12-20. Later commits change
-documents and tests only. The run ended SIGNOFF OPEN, with both planted faults caught.
+documents, tests, the pending list and the itia block testbench only (see ¹). The run ended SIGNOFF OPEN, with both planted faults caught.
 
 CI aims at 30 minutes on 8 cores and does not meet it yet. That run took 50 minutes of wall time
 and 280 CPU-minutes (`time`). Each simulation runs on one thread, so the summed run time of a bench below is close
