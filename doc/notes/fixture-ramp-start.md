@@ -6,8 +6,3 @@ ramp testbenches solved the circuit fully powered and then dropped every supply 
 first time step before ramping it up again. The internal capacitors started charged, which is not
 a power-up. The DC values now follow the ramp's start level, so a ramp starts from an unpowered
 circuit, and the benches that hold the supplies at their level are unchanged.
-
-The itia block testbench fed the stage's I_H from an ideal source sized with the typical 2 Vbe
-(1.76 V), so away from tt its operating point differed from the whole circuit's. It now takes
-I_H and the bias current from the bias block, fed by the bench reference, and its levels agree
-with the stress testbench at every corner.
