@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CELLS := $(filter-out cells/tia.spice,$(wildcard cells/*.spice))
 STDCELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-DUT_NODES := in outp outn vcc 0 vdd_logic iref code0 code1 code2 code3 code4 code5 strobe dec f f fr fr
+DUT_NODES := in outp outn vcc 0 vdd_logic iref code0 code1 code2 code3 code4 code5 strobe dec
 
 GENERATED := bench/probes_stress.spice bench/probes_currents.spice bench/prbs7_data.spice bench/prbs7_stress.spice
 

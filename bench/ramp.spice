@@ -7,7 +7,7 @@
 .param t_vcc=1n t_logic=40n t_iref=80n t_ramp=10n vcc_start=0 logic_start=0 iref_start=0
 
 * the logic's outputs follow its own supply: mid code, strobe low
-xdut in outp outn vcc 0 vdd_logic iref code0 code1 code2 code3 code4 code5 strobe dec f f fr fr tia
+xdut in outp outn vcc 0 vdd_logic iref code0 code1 code2 code3 code4 code5 strobe dec tia
 vcode0 code0 0 0
 vcode1 code1 0 0
 vcode2 code2 0 0

@@ -1,48 +1,30 @@
 * stab: loop gain of the input stage and its replica at the top level, by double injection
 .include bench/fixture.spice
+.include bench/dut.spice
 .include cells/tia.spice
-
-* loop breaks kept apart: fm/fbm main, fr/fbr replica
-xdut in outp outn vcc 0 vdd_logic iref code0 code1 code2 code3 code4 code5 strobe dec fm fbm fr fbr tia
-vcode0 code0 0 0
-vcode1 code1 0 0
-vcode2 code2 0 0
-vcode3 code3 0 0
-vcode4 code4 0 0
-vcode5 code5 0 {vdd_logic}
-vstrobe strobe 0 0
-cdec dec 0 2f
 iph 0 pdj dc 0
 
-* main loop injection
-* vsm senses the current into F. vim sits in series toward RF, and iim drives the node between them.
-vim fbm jm dc 0 ac 1
-vsm jm fm dc 0
-iim 0 jm dc 0 ac 0
-
-* replica loop injection
-vir fbr jr dc 0 ac 0
-vsr jr fr dc 0
-iir 0 jr dc 0 ac 0
-
+* Both loops are closed inside tia through vinj (series voltage), vsens (current sense) and iinj
+* (shunt current into the node between them). The analyses below give each one an AC value in turn.
 .control
 * main, voltage then current
+alter @v.xdut.vinjm[acmag] = 1
 ac dec 100 1e8 3e11
-let tv = -v(fm)/v(fbm)
-alter vim acmag = 0
-alter iim acmag = 1
+let tv = -v(xdut.f)/v(xdut.fb)
+alter @v.xdut.vinjm[acmag] = 0
+alter @i.xdut.iinjm[acmag] = 1
 ac dec 100 1e8 3e11
-let ti = -i(vsm)/i(vim)
+let ti = -i(v.xdut.vsensm)/i(v.xdut.vinjm)
 
 * replica, voltage then current
-alter iim acmag = 0
-alter vir acmag = 1
+alter @i.xdut.iinjm[acmag] = 0
+alter @v.xdut.vinjr[acmag] = 1
 ac dec 100 1e8 3e11
-let tv = -v(fr)/v(fbr)
-alter vir acmag = 0
-alter iir acmag = 1
+let tv = -v(xdut.fr)/v(xdut.fbr)
+alter @v.xdut.vinjr[acmag] = 0
+alter @i.xdut.iinjr[acmag] = 1
 ac dec 100 1e8 3e11
-let ti = -i(vsr)/i(vir)
+let ti = -i(v.xdut.vsensr)/i(v.xdut.vinjr)
 
 * Middlebrook: T = (Tv Ti - 1) / (Tv + Ti + 2)
 setplot ac2

@@ -3,7 +3,7 @@
 .include bench/fixture.spice
 .include cells/tia.spice
 
-xdut in outp outn vcc 0 vdd_logic iref code0 code1 code2 code3 code4 code5 strobe dec f f fr fr tia
+xdut in outp outn vcc 0 vdd_logic iref code0 code1 code2 code3 code4 code5 strobe dec tia
 iph 0 pdj dc 0
 
 * reset released at 5 ns; the search ends about 84 ns later

@@ -1,5 +1,5 @@
 * tia: top level of cleaneye-tia
-.subckt tia in outp outn vcc gnd vdd_logic iref code0 code1 code2 code3 code4 code5 strobe dec f fb fr fbr
+.subckt tia in outp outn vcc gnd vdd_logic iref code0 code1 code2 code3 code4 code5 strobe dec
 
 * bias
 xbias iref vcc gnd ib_itia ih_itia ib_conv ih_conv ib_buf ib_dac ib_cmp bias
@@ -7,6 +7,17 @@ xbias iref vcc gnd ib_itia ih_itia ib_conv ih_conv ib_buf ib_dac ib_cmp bias
 * input stage, its replica and the gain-stage peaking inductor
 xitia in t ref lt f fb fr fbr vcc gnd ih_itia ib_itia itia
 xlitia vcc lt inductor l=100p
+
+* feedback loops, closed here
+* Each loop runs through a zero-valued voltage source pair with a zero current source between
+* them, so that the stab testbench can inject by alter without ports. They sit at the undrawn top
+* level because an ideal element inside a drawn block fails LVS.
+vinjm fb jm dc 0
+vsensm jm f dc 0
+iinjm 0 jm dc 0
+vinjr fbr jr dc 0
+vsensr jr fr dc 0
+iinjr 0 jr dc 0
 
 * converter with the DC balance DAC on its collectors
 xconv t ref cp cn mp mn vcc gnd ih_conv ib_conv converter
