@@ -3,7 +3,7 @@
 vcc vcc 0 dc {vdd}
 * bias block from the bench reference, so that I_H follows the corner
 iref vcc iref dc 100u
-xbias iref vcc 0 ib ih 0 0 0 0 0 bias
+xbias iref vcc 0 ib ih 0 0 0 0 0 vcas bias
 
 * photodiode, pad and bond wire
 iph 0 pdj dc 0 ac 1
@@ -14,7 +14,7 @@ lb pda in 200p
 cin in 0 15f
 
 * stage under test, converter input as 30 fF at T and REF
-xitia in t ref lt f f fr fr vcc 0 ih ib itia
+xitia in t ref lt f f fr fr vcc 0 ih ib vcas itia
 xlitia vcc lt inductor l=100p
 xct t 0 cparasitic c=30f
 xcr ref 0 cparasitic c=30f
@@ -23,8 +23,8 @@ xcr ref 0 cparasitic c=30f
 vcc2 vcc2 0 dc {vdd}
 iin 0 in2 dc 0 ac 1
 iref2 vcc2 iref2 dc 100u
-xbias2 iref2 vcc2 0 ib2 ih2 0 0 0 0 0 bias
-xitia2 in2 t2 ref2 lt2 f2 f2 fr2 fr2 vcc2 0 ih2 ib2 itia
+xbias2 iref2 vcc2 0 ib2 ih2 0 0 0 0 0 vcas2 bias
+xitia2 in2 t2 ref2 lt2 f2 f2 fr2 fr2 vcc2 0 ih2 ib2 vcas2 itia
 xlitia2 vcc2 lt2 inductor l=100p
 xct2 t2 0 cparasitic c=30f
 xcr2 ref2 0 cparasitic c=30f
@@ -49,12 +49,12 @@ let vce[7] = v(xitia.tapr)
 let vce[8] = v(xitia.c6r) - v(fr)
 let vbc = vector(8)
 let vbc[0] = v(in) - v(xitia.c1)
-let vbc[1] = v(xitia.vcas) - v(t)
+let vbc[1] = v(vcas) - v(t)
 let vbc[2] = v(in) - v(xitia.tap)
 let vbc[3] = v(in) - v(f)
 let vbc[4] = v(t) - v(xitia.c6)
 let vbc[5] = v(xitia.inr) - v(xitia.c1r)
-let vbc[6] = v(xitia.vcas) - v(ref)
+let vbc[6] = v(vcas) - v(ref)
 let vbc[7] = v(xitia.inr) - v(xitia.tapr)
 let vce_max_v = vecmax(vce)
 let vbc_max_v = vecmax(vbc)

@@ -1,5 +1,5 @@
 * bias: reference mirrors and the headroom current I_H
-.subckt bias iref vcc gnd ib_itia ih_itia ib_conv ih_conv ib_buf ib_dac ib_cmp
+.subckt bias iref vcc gnd ib_itia ih_itia ib_conv ih_conv ib_buf ib_dac ib_cmp vcas
 
 * reference input, 100 uA from the bench
 xmn0 iref iref gnd gnd sg13_hv_nmos w=10u l=1u ng=2 as=1.7e-12 ad=1.7e-12 ps=11.4u pd=11.4u   $ diode, Vgs about 1 V
@@ -23,8 +23,18 @@ xmph phd phd vcc vcc sg13_hv_pmos w=40u l=1u ng=4 as=6.8e-12 ad=6.8e-12 ps=43u p
 xmh1 ih_itia phd vcc vcc sg13_hv_pmos w=40u l=1u ng=4 as=6.8e-12 ad=6.8e-12 ps=43u pd=43u
 xmh2 ih_conv phd vcc vcc sg13_hv_pmos w=40u l=1u ng=4 as=6.8e-12 ad=6.8e-12 ps=43u pd=43u
 
+* cascode base of the input stage, two diodes and 20 mV above them
+* The diodes take four times I_H, which exists as soon as VCC does, so that the 600 fF charges in
+* about 2.5 ns. Fed with 100 uA from IREF, the cascode stayed off for some 10 ns after the ramp.
+xmcas vcas phd vcc vcc sg13_hv_pmos w=80u l=0.5u ng=8 as=13.6e-12 ad=13.6e-12 ps=86u pd=86u   $ 4x I_H at half the length, a quarter of the gate area
+xrcas vcas d1 gnd rppd w=4u l=0.63u   $ 50 ohm, evens Vbc of Q1 and Q2
+xd1 d1 d1 d2 gnd npn13G2 Nx=4   $ four times the area for four times the current
+xd2 d2 d2 gnd gnd npn13G2 Nx=4
+xccas vcas gnd cap_cmim w=20u l=20u   $ 600 fF
+
 * wire loads
 xcw1 pref gnd cparasitic c=20f   $ gate line to six mirrors
 xcw2 phd gnd cparasitic c=10f
 xcw3 hd1 gnd cparasitic c=3f
+xcw4 vcas gnd cparasitic c=10f   $ cascode base line to the input stage
 .ends bias

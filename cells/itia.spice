@@ -1,6 +1,6 @@
 * itia: shunt-feedback input stage and its 1/4-scale DC replica
 
-.subckt itia in t ref lt f fb fr fbr vcc gnd ih ib
+.subckt itia in t ref lt f fb fr fbr vcc gnd ih ib vcas
 
 * cascode half of the gain stage
 * Every device on IN is a unit of Nx=1 at about 0.5 mA, so that the replica can hold one unit of each.
@@ -61,18 +61,8 @@ xrfr fbr inr gnd rppd w=0.5u l=2u
 xmh ih ih gnd gnd sg13_hv_nmos w=4u l=0.5u ng=1 as=1.4p ad=1.4p ps=8.7u pd=8.7u
 xcih ih gnd cap_cmim w=10u l=10u   $ 150 fF, quiets the sink gates
 
-* cascode base, two diodes and 20 mV above them
-* The diodes take their current from I_H, which exists as soon as VCC does, and 400 uA of it so
-* that the 600 fF charges in about 2.5 ns. Fed with 100 uA from IREF, the cascode stayed off for
-* some 10 ns after the ramp, and the common-emitter half alone rang near 48 GHz.
+* ib diode for the tap sinks
 xmb ib ib gnd gnd sg13_hv_nmos w=4u l=0.5u ng=1 as=1.4p ad=1.4p ps=8.7u pd=8.7u
-xmbn pb ih gnd gnd sg13_hv_nmos w=4u l=0.5u ng=1 as=1.4p ad=1.4p ps=8.7u pd=8.7u
-xmbp pb pb vcc vcc sg13_hv_pmos w=10u l=0.5u ng=2 as=2.1p ad=2.1p ps=12u pd=12u
-xmbc vcas pb vcc vcc sg13_hv_pmos w=40u l=0.5u ng=8 as=7.6p ad=6.8p ps=48u pd=40u   $ 4x I_H
-xrcas vcas d1 gnd rppd w=4u l=0.63u   $ 50 ohm, evens Vbc of Q1 and Q2
-xd1 d1 d1 d2 gnd npn13G2 Nx=4   $ four times the area for four times the current
-xd2 d2 d2 gnd gnd npn13G2 Nx=4
-xccas vcas gnd cap_cmim w=20u l=20u   $ 600 fF
 xcib ib gnd cap_cmim w=10u l=10u
 
 * wire loads
@@ -82,7 +72,6 @@ xcw_tap tap gnd cparasitic c=4f
 xcw_c1 c1 gnd cparasitic c=2f
 xcw_f f gnd cparasitic c=4f
 xcw_c6 c6 gnd cparasitic c=2f
-xcw_vcas vcas gnd cparasitic c=4f
 xcw_inr inr gnd cparasitic c=2f
 xcw_ref ref gnd cparasitic c=2f
 xcw_tapr tapr gnd cparasitic c=1f
