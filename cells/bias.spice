@@ -24,9 +24,10 @@ xmh1 ih_itia phd vcc vcc sg13_hv_pmos w=40u l=1u ng=4 as=6.8e-12 ad=6.8e-12 ps=4
 xmh2 ih_conv phd vcc vcc sg13_hv_pmos w=40u l=1u ng=4 as=6.8e-12 ad=6.8e-12 ps=43u pd=43u
 
 * cascode base of the input stage, two diodes and 20 mV above them
-* The diodes take four times I_H, which exists as soon as VCC does, so that the 600 fF charges in
-* about 2.5 ns. Fed with 100 uA from IREF, the cascode stayed off for some 10 ns after the ramp.
-xmcas vcas phd vcc vcc sg13_hv_pmos w=80u l=0.5u ng=8 as=13.6e-12 ad=13.6e-12 ps=86u pd=86u   $ 4x I_H at half the length, a quarter of the gate area
+* A resistor from VCC feeds the diodes, so their current follows the headroom as I_H does, and
+* the base tracks VCC within about 1.3 ns while the supply ramps. Fed from the I_H mirror, the
+* base lagged VCC by 2.5 ns and the common-emitter half alone rang near 48 GHz meanwhile.
+xrcf vcc vcas gnd rppd w=2u l=16.8u   $ 2.2 k, 400 uA at tt
 xrcas vcas d1 gnd rppd w=4u l=0.63u   $ 50 ohm, evens Vbc of Q1 and Q2
 xd1 d1 d1 d2 gnd npn13G2 Nx=4   $ four times the area for four times the current
 xd2 d2 d2 gnd gnd npn13G2 Nx=4

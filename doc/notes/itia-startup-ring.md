@@ -19,7 +19,17 @@ about 15.5 ns, and the first 22 ns take 20100 steps instead of 27300 with 100 uA
 rerun with the final sizes. The transimpedance, bandwidth and
 peaking at the five corners moved by less than 0.01 dB and 0.01 GHz.
 
-Ringing remains while VCC itself ramps (from about 6 ns, at 1.4 V, until I_H is up at 13 ns),
-because the cascode cannot be biased before I_H exists. It is on the pending list. The
-small-signal stability testbench cannot see it, because it breaks the loops at the final
-operating point. The supply ramps of the system and ramp testbenches are what exercise it.
+That left ringing while VCC itself ramped (from about 6 ns, at 1.4 V, until I_H was up at
+13 ns), because the cascode base could not be biased before the I_H mirror came up. The startup
+testbench, which ramps every supply and IREF together as the system testbench does, measured it
+through two 10 GHz high-pass sections at F and FR: 5.8 mV at F at tt, with vcas still at 0.2 V
+when VCC was already at 2.44 V.
+
+The cascode diodes are now fed from VCC through a 2.2 kohm resistor in the bias block, and the
+PMOS mirror is gone. The diode current is (VCC - vcas)/R, which follows the headroom just as
+4 I_H did, and vcas follows VCC within the resistor's 1.3 ns time constant while the supply
+ramps. Q2 is then biased whenever Q1 conducts, so the loop is the compensated one throughout.
+The startup testbench now reads 0.29 to 0.35 mV at the five corners, the residue of the smooth
+ramp, and the row startup_ringing holds it to 1 mV. The startup run at tt went from 88 s to 9 s.
+Loop gain, transimpedance and bandwidth at tt moved by less than 0.01 dB, 0.01 GHz and 0.01
+degree.
