@@ -27,8 +27,13 @@ cdone done 0 5f
 
 .option method=gear reltol=1e-4
 .control
+* XSPICE devices make ngspice cut trtol to 1, which halved every step during data. The default of 7
+* gave the same code and offset and an eye within 0.02 % at tt.
+set xtrtol=7
 save v(outp) v(outn) v(done) v(vcc) v(vdd_logic) i(vcc) i(vlogic) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
-tran 10p 145.5n
+* The 100 ps ceiling serves the ramp and the search. During data the 12 ps edges are breakpoints
+* and the truncation-error control keeps the steps near 2 ps.
+tran 10p 145.5n 0 100p
 let logic_supply = vecmax(v(vdd_logic))
 
 * dark offset just before data

@@ -23,6 +23,8 @@ cdone done 0 5f
 
 .option method=gear reltol=1e-4
 .control
+* XSPICE devices make ngspice cut trtol to 1. The default of 7 gave the same code and offsets.
+set xtrtol=7
 save v(outp) v(outn) v(done) v(vdd_logic) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 * Clock and strobe edges are breakpoints and the truncation-error control follows the latch, so a
 * 100 ps ceiling suits the 2 ns clock. It gave the same code and offsets within 2 uV of a 10 ps one.
