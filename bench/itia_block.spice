@@ -61,7 +61,7 @@ let vbc_max_v = vecmax(vbc)
 
 * supply current, whole block with its bias inputs, and the two gain-stage loads with their followers
 let i_vcc_ma = -i(vcc)*1e3
-let i_main_ma = (l.xlitia.lcoil#branch + @q.xitia.xq6.qnpn13g2[ic])*1e3
+let i_main_ma = (l.xlitia.lcoil#branch + @q.xitia.xq6a.qnpn13g2[ic] + @q.xitia.xq6b.qnpn13g2[ic] + @q.xitia.xq6c.qnpn13g2[ic] + @q.xitia.xq6d.qnpn13g2[ic])*1e3
 let i_replica_ma = (@q.xitia.xr2.qnpn13g2[ic] + @q.xitia.xr3.qnpn13g2[ic] + @q.xitia.xr6.qnpn13g2[ic])*1e3
 print t_v ref_v tap_drop_v headroom_v vce_max_v vbc_max_v i_vcc_ma i_main_ma i_replica_ma
 

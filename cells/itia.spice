@@ -9,7 +9,10 @@ xq1a c1 in gnd gnd npn13G2 Nx=1
 xq1b c1 in gnd gnd npn13G2 Nx=1
 xq1c c1 in gnd gnd npn13G2 Nx=1
 xq1d c1 in gnd gnd npn13G2 Nx=1
-xq2 t vcas c1 gnd npn13G2 Nx=4   $ Q1's density
+xq2a t vcas c1 gnd npn13G2 Nx=1   $ four units at Q1's density
+xq2b t vcas c1 gnd npn13G2 Nx=1
+xq2c t vcas c1 gnd npn13G2 Nx=1
+xq2d t vcas c1 gnd npn13G2 Nx=1
 
 * common-emitter half on the tap
 * Four CE units against four cascode units. With eight the Miller charge held the stage to
@@ -36,7 +39,10 @@ xq5c f in gnd gnd npn13G2 Nx=1
 xq5d f in gnd gnd npn13G2 Nx=1
 
 * feedback follower, its collector load and sink
-xq6 c6 t f gnd npn13G2 Nx=4   $ 2.5 mA with Q5's current
+xq6a c6 t f gnd npn13G2 Nx=1   $ four units for 2.5 mA with Q5's current
+xq6b c6 t f gnd npn13G2 Nx=1
+xq6c c6 t f gnd npn13G2 Nx=1
+xq6d c6 t f gnd npn13G2 Nx=1
 xrc6 vcc c6 gnd rppd w=4u l=2.93u   $ 200 ohm, about 0.6 H below VCC
 xmf f ih gnd gnd sg13_hv_nmos w=20u l=0.5u ng=4 as=5.6p ad=4.2p ps=28u pd=21u   $ 5x ih
 
