@@ -7,9 +7,12 @@ DUT_NODES := in outp outn vcc 0 vdd_logic iref code0 code1 code2 code3 code4 cod
 
 GENERATED := bench/probes_stress.spice bench/probes_currents.spice bench/prbs7_data.spice bench/prbs7_stress.spice
 
-.PHONY: all rtl generated test signoff check clean
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
 
-all: rtl generated
+.PHONY: all rtl generated layout test signoff check clean
+
+all: rtl generated layout
 
 rtl: build/rtl/trim_sar.vvp
 
@@ -28,6 +31,12 @@ bench/prbs7_data.spice: tools/prbs.py
 
 bench/prbs7_stress.spice: tools/prbs.py
 	$(PYTHON) tools/prbs.py --periods 1 --start 1e-9 --amplitude 500e-6 --name prbs7_stress > $@
+
+layout: build/gds/itia.gds
+
+build/gds/itia.gds: layout/itia.py
+	mkdir -p build/gds
+	klayout -zz -rd output=$@ -r layout/itia.py
 
 test: all
 	$(PYTHON) -m pytest -p no:cacheprovider -q tests

@@ -14,7 +14,8 @@ lb pda in 200p
 cin in 0 15f
 
 * stage under test, converter input as 30 fF at T and REF
-xitia in t ref lt f f fr fr vcc 0 ih ib vcas itia
+vitia vcc vcci dc 0
+xitia in t ref lt f f fr fr vcci 0 ih ib vcas itia
 xlitia vcc lt inductor l=100p
 xct t 0 cparasitic c=30f
 xcr ref 0 cparasitic c=30f
@@ -59,11 +60,11 @@ let vbc[7] = v(xitia.inr) - v(xitia.tapr)
 let vce_max_v = vecmax(vce)
 let vbc_max_v = vecmax(vbc)
 
-* supply current, whole block with its bias inputs, and the two gain-stage loads with their followers
+* supply current: bench total, the block through VCC and its inductor, and the replica
 let i_vcc_ma = -i(vcc)*1e3
-let i_main_ma = (l.xlitia.lcoil#branch + @q.xitia.xq6a.qnpn13g2[ic] + @q.xitia.xq6b.qnpn13g2[ic] + @q.xitia.xq6c.qnpn13g2[ic] + @q.xitia.xq6d.qnpn13g2[ic])*1e3
+let i_itia_ma = (l.xlitia.lcoil#branch + i(vitia))*1e3
 let i_replica_ma = (@q.xitia.xr2.qnpn13g2[ic] + @q.xitia.xr3.qnpn13g2[ic] + @q.xitia.xr6.qnpn13g2[ic])*1e3
-print t_v ref_v tap_drop_v headroom_v vce_max_v vbc_max_v i_vcc_ma i_main_ma i_replica_ma
+print t_v ref_v tap_drop_v headroom_v vce_max_v vbc_max_v i_vcc_ma i_itia_ma i_replica_ma
 
 ac dec 100 1e8 2e11
 let zt = abs(v(t))

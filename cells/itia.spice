@@ -23,8 +23,16 @@ xq4a tap in gnd gnd npn13G2 Nx=1
 xq4b tap in gnd gnd npn13G2 Nx=1
 
 * shared load
-xrl1 lt t gnd rppd w=4u l=2.4u   $ 165 ohm, sets the gain current to H/RL1
-xrl2 t tap gnd rppd w=4u l=3.12u   $ 214 ohm, tap window with half the gain current
+* Each load is four bars of the replica's width, so that main and replica share one
+* common-centroid resistor row.
+xrl1a lt t gnd rppd w=1u l=2.4u   $ 165 ohm for four, sets the gain current to H/RL1
+xrl1b lt t gnd rppd w=1u l=2.4u
+xrl1c lt t gnd rppd w=1u l=2.4u
+xrl1d lt t gnd rppd w=1u l=2.4u
+xrl2a t tap gnd rppd w=1u l=3.12u   $ 214 ohm for four, tap window with half the gain current
+xrl2b t tap gnd rppd w=1u l=3.12u
+xrl2c t tap gnd rppd w=1u l=3.12u
+xrl2d t tap gnd rppd w=1u l=3.12u
 * The tap bypass lets the tap follow T above a few GHz. Without it the CE pair's collector pole
 * at the tap and its Miller charge cut the bandwidth.
 xctap t tap cap_cmim w=20u l=20u   $ 0.6 pF, 1 pF adds 0.2 dB of peaking for 0.3 GHz
@@ -43,11 +51,17 @@ xq6a c6 t f gnd npn13G2 Nx=1   $ four units for 2.5 mA with Q5's current
 xq6b c6 t f gnd npn13G2 Nx=1
 xq6c c6 t f gnd npn13G2 Nx=1
 xq6d c6 t f gnd npn13G2 Nx=1
-xrc6 vcc c6 gnd rppd w=4u l=2.93u   $ 200 ohm, about 0.6 H below VCC
+xrc6a vcc c6 gnd rppd w=1u l=2.93u   $ 200 ohm for four, about 0.6 H below VCC
+xrc6b vcc c6 gnd rppd w=1u l=2.93u
+xrc6c vcc c6 gnd rppd w=1u l=2.93u
+xrc6d vcc c6 gnd rppd w=1u l=2.93u
 xmf f ih gnd gnd sg13_hv_nmos w=20u l=0.5u ng=4 as=5.6p ad=4.2p ps=28u pd=21u   $ 5x ih
 
 * feedback resistor
-xrf fb in gnd rppd w=2u l=2u   $ 290 ohm, sets the transimpedance
+xrfa fb in gnd rppd w=0.5u l=2u   $ 290 ohm for four, sets the transimpedance
+xrfb fb in gnd rppd w=0.5u l=2u
+xrfc fb in gnd rppd w=0.5u l=2u
+xrfd fb in gnd rppd w=0.5u l=2u
 
 * replica, one unit for every four
 xr1 c1r inr gnd gnd npn13G2 Nx=1
@@ -71,15 +85,4 @@ xcih ih gnd cap_cmim w=10u l=10u   $ 150 fF, quiets the sink gates
 xmb ib ib gnd gnd sg13_hv_nmos w=4u l=0.5u ng=1 as=1.4p ad=1.4p ps=8.7u pd=8.7u
 xcib ib gnd cap_cmim w=10u l=10u
 
-* wire loads
-xcw_in in gnd cparasitic c=5f   $ bases of 12 units and RF
-xcw_t t gnd cparasitic c=5f
-xcw_tap tap gnd cparasitic c=4f
-xcw_c1 c1 gnd cparasitic c=2f
-xcw_f f gnd cparasitic c=4f
-xcw_c6 c6 gnd cparasitic c=2f
-xcw_inr inr gnd cparasitic c=2f
-xcw_ref ref gnd cparasitic c=2f
-xcw_tapr tapr gnd cparasitic c=1f
-xcw_fr fr gnd cparasitic c=2f
 .ends itia
