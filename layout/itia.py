@@ -63,7 +63,7 @@ via_m5_tm1 = pcell("via_stack", b_layer="Metal5", t_layer="TopMetal1", vn_column
 # z: ground, bias and feedback tracks; the sink and RF band; a: below the input row;
 # input row; upper: between the two npn rows; second row; w: below the load resistors;
 # load resistor row; x: above it.
-PITCH = 6.7
+PITCH = 5.8
 ROW2_Y = 20.4
 TRACKS = {  # first track, pitch, nets
     "z": (-22.0, -1.2, ["gnd", "ih", "ib", "fb", "fbr"]),
@@ -72,7 +72,7 @@ TRACKS = {  # first track, pitch, nets
     "w": (24.8, 1.2, ["gnd", "t", "ref", "c6", "c6r"]),
     "x": (35.8, 1.2, ["lt", "tap", "tapr", "vcc", "ltr"]),
 }
-WIDE = {"gnd": 1.0, "f": 0.9, "c6": 0.9, "t": 0.8, "c1": 0.8, "vcc": 0.8}
+WIDE = {"gnd": 1.0, "f": 0.9, "c6": 0.9, "vcc": 0.8}
 taps = {}
 
 
@@ -98,7 +98,7 @@ def dummy_tie(x, y):
 
 # input row
 # IN devices mirrored about the replica in the middle. Every unit's emitter goes down to ground.
-ROW1 = ["dummy", "q5", "q3", "q1", "q5", "q1", "q4", "r1", "r3", "r5", "q4", "q1", "q5", "q1", "q3", "q5", "dummy"]
+ROW1 = ["dummy", "q5", "q1", "q5", "q1", "q3", "q4", "r1", "r3", "r5", "q4", "q3", "q1", "q5", "q1", "q5", "dummy"]
 ROW1_NETS = {  # collector, base
     "q1": ("c1", "in"), "q3": ("tap", "in"), "q4": ("tap", "in"), "q5": ("f", "in"),
     "r1": ("c1r", "inr"), "r3": ("tapr", "inr"), "r5": ("fr", "inr"),
@@ -164,8 +164,8 @@ for index, kind in enumerate(LOAD_ROW):
     else:
         vline(M1, x, top_terminal, tap("x", top_net, x, 0), 0.3)
 
-# replica supply resistor, above channel x
-rlr_x, rlr_bottom = CENTER - 4.0, 43.0
+# replica supply resistor, above channel x and left of the tap bypass
+rlr_x, rlr_bottom = CENTER - 34.0, 43.0
 place(pcell("rsil", w="8u", l="3.1u"), rlr_x, rlr_bottom)
 vline(M1, rlr_x + 1.0, tap("x", "ltr", rlr_x + 1.0, 0), rlr_bottom - 0.2, 0.3)
 via(rlr_x + 7.0, rlr_bottom + 3.3, 0, 2)
@@ -187,12 +187,12 @@ for index, kind in enumerate(FEEDBACK_ROW):
         via(x, top_terminal, 0, 3)
         vline(M4, x, top_terminal, tap("a", top_net, x, 3), 0.4)
 
-# current sinks and diodes, left of the feedback resistors
+# current sinks and diodes, left of the feedback resistors, the tap and F sinks nearest the middle
 # Drains go up to channel a on Metal4; gates and sources go down to channel z.
 MOS_TOP = -14.0
 SINKS = [  # width, fingers, drain, gate
-    (6, 1, "tapr", "ib"), (24, 4, "tap", "ib"), (4, 1, "ib", "ib"),
-    (4, 1, "ih", "ih"), (20, 4, "f", "ih"), (5, 1, "fr", "ih"),
+    (6, 1, "tapr", "ib"), (4, 1, "ib", "ib"), (4, 1, "ih", "ih"),
+    (5, 1, "fr", "ih"), (20, 4, "f", "ih"), (24, 4, "tap", "ib"),
 ]
 x = CENTER - 44.0
 for width, fingers, drain, gate in SINKS:
@@ -224,10 +224,10 @@ for width, fingers, drain, gate in SINKS:
     x += 0.88 * fingers + 0.3 + 3.0
 
 # MIM capacitors, top plate first as in the schematic
-# The tap bypass sits right of the second row, between channels w and x. The bias capacitors
-# sit below channel z.
+# The tap bypass sits above channel x, its top plate strapped down across the load row to T in
+# channel w. The bias capacitors sit below channel z.
 CAPACITORS = [  # left, bottom, side, top net and channel, bottom net and channel
-    (CENTER + 45.0, 30.6, 20.0, ("t", "w"), ("tap", "x")),
+    (CENTER - 10.0, 42.6, 20.0, ("t", "w"), ("tap", "x")),
     (CENTER - 44.0, -39.0, 10.0, ("ih", "z"), ("gnd", "z")),
     (CENTER - 30.0, -39.0, 10.0, ("ib", "z"), ("gnd", "z")),
 ]
@@ -255,10 +255,10 @@ for left, bottom, side, (top_net, top_channel), (bottom_net, bottom_channel) in 
 # Those across the input row keep 0.8 um off the second row's cell centres, where its
 # emitter stubs come down on Metal3.
 LINKS = [  # net, lower channel, upper channel, x
-    ("tapr", "a", "upper", 0.5 * PITCH - 0.8), ("tap", "a", "upper", 2.5 * PITCH - 0.8),
-    ("f", "a", "upper", 3.5 * PITCH - 0.8), ("fr", "a", "upper", 6.5 * PITCH - 0.8),
-    ("tap", "upper", "x", CENTER - 5 * PITCH), ("c6", "upper", "w", CENTER - 4 * PITCH),
-    ("c6r", "upper", "w", CENTER + 4 * PITCH), ("tapr", "upper", "x", CENTER + 5 * PITCH),
+    ("tapr", "a", "upper", 0.5 * PITCH - 0.8), ("fr", "a", "upper", 2.5 * PITCH - 0.8),
+    ("f", "a", "upper", 4.5 * PITCH - 0.8), ("tap", "a", "upper", 5.5 * PITCH - 0.8),
+    ("tap", "upper", "x", CENTER - 4 * PITCH), ("c6", "upper", "w", CENTER - 5 * PITCH),
+    ("c6r", "upper", "w", CENTER + 5 * PITCH), ("tapr", "upper", "x", CENTER + 4 * PITCH),
     ("gnd", "a", "w", -5.0), ("gnd", "z", "a", -6.5),
 ]
 for net, low, high, x in LINKS:
