@@ -10,7 +10,7 @@ GENERATED := bench/probes_stress.spice bench/probes_currents.spice bench/prbs7_d
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all rtl generated layout test signoff check clean
+.PHONY: all rtl generated layout picture test signoff check clean
 
 all: rtl generated layout
 
@@ -37,6 +37,11 @@ layout: build/gds/itia.gds
 build/gds/itia.gds: layout/itia.py
 	mkdir -p build/gds
 	klayout -zz -rd output=$@ -r layout/itia.py
+
+# The committed picture of the input stage in doc/ is made here.
+picture: layout/itia.py
+	mkdir -p build/gds
+	klayout -zz -rd output=build/gds/itia.gds -rd png=doc/itia-layout.png -r layout/itia.py
 
 test: all
 	$(PYTHON) -m pytest -p no:cacheprovider -q tests

@@ -284,3 +284,18 @@ for net, channel in PINS:
 
 os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
 layout.write(OUTPUT)
+
+# picture for the documentation: klayout -zz -rd png=doc/itia-layout.png -r layout/itia.py
+if globals().get("png"):
+    view = pya.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("text-visible", "false")
+    view.set_config("grid-visible", "false")
+    view.load_layout(OUTPUT, "sg13g2")
+    view.load_layer_props(os.path.join(KIT, "libs.tech/klayout/tech/sg13g2.lyp"))
+    shown = {(1, 0), (5, 0), (128, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (36, 0)}
+    for layer in view.each_layer():
+        layer.visible = (layer.source_layer, layer.source_datatype) in shown
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image_with_options(png, 1000, 760, 0, 0, 0, pya.DBox(), False)
