@@ -172,14 +172,14 @@ via(rlr_x + 7.0, rlr_bottom + 3.3, 0, 2)
 vline(M3, rlr_x + 7.0, tap("x", "vcc", rlr_x + 7.0, 2), rlr_bottom + 3.3, 0.4)
 
 # feedback resistors, below the IN devices
-FEEDBACK = {"rf": (0.5, "in", "fb"), "rfr": (0.5, "inr", "fbr"), "dummy": (0.5, "gnd", "gnd")}
+FEEDBACK = {"rf": (0.5, 2.0, "in", "fb"), "rfr": (0.5, 2.0, "inr", "fbr"), "dummy": (0.5, 2.0, "gnd", "gnd")}
 FEEDBACK_ROW = ["dummy", "rf", "rf", "rfr", "rf", "rf", "dummy"]
 FEEDBACK_TOP = -14.0
 for index, kind in enumerate(FEEDBACK_ROW):
-    width, top_net, bottom_net = FEEDBACK[kind]
+    width, length, top_net, bottom_net = FEEDBACK[kind]
     x = CENTER + (index - (len(FEEDBACK_ROW) - 1) / 2) * RESISTOR_PITCH
-    place(pcell("rppd", w=f"{width:g}u", l="2u"), x - width / 2, FEEDBACK_TOP - 2.0)
-    top_terminal, bottom_terminal = FEEDBACK_TOP + 0.28, FEEDBACK_TOP - 2.28
+    place(pcell("rppd", w=f"{width:g}u", l=f"{length:g}u"), x - width / 2, FEEDBACK_TOP - length)
+    top_terminal, bottom_terminal = FEEDBACK_TOP + 0.28, FEEDBACK_TOP - length - 0.28
     vline(M1, x, tap("z", bottom_net, x, 0), bottom_terminal, 0.3)
     if kind == "dummy":
         box(M1, x - width / 2 + 0.02, bottom_terminal, x + width / 2 - 0.02, top_terminal)
