@@ -64,14 +64,24 @@ via_m5_tm1 = pcell("via_stack", b_layer="Metal5", t_layer="TopMetal1", vn_column
 # input row; upper: between the two npn rows; second row; w: below the load resistors;
 # load resistor row; x: above it.
 PITCH = 5.8
-ROW2_Y = 20.4
+# IN, T and the tap take the track next to their row, with an empty track beside them.
 TRACKS = {  # first track, pitch, nets
-    "z": (-22.0, -1.2, ["gnd", "ih", "ib", "fb", "fbr"]),
-    "a": (-4.4, -1.2, ["gnd", "in", "inr", "tap", "f", "tapr", "fr"]),
-    "upper": (4.6, 1.4, ["tap", "tapr", "c1", "f", "c1r", "fr", "vcas", "c6", "c6r"]),
-    "w": (24.8, 1.2, ["gnd", "t", "ref", "c6", "c6r"]),
-    "x": (35.8, 1.2, ["lt", "tap", "tapr", "vcc", "ltr"]),
+    "a": (-4.4, -1.2, ["in", "", "gnd", "inr", "tap", "f", "tapr", "fr"]),
+    "upper": (4.6, 1.4, ["tap", "", "tapr", "c1", "f", "c1r", "fr", "vcas", "c6", "c6r"]),
 }
+
+
+def last_track(channel):
+    start, pitch, nets = TRACKS[channel]
+    return start + pitch * (len(nets) - 1)
+
+
+FEEDBACK_TOP = MOS_TOP = last_track("a") - 2.4
+TRACKS["z"] = (MOS_TOP - 8.0, -1.2, ["gnd", "ih", "ib", "fb", "fbr"])
+ROW2_Y = last_track("upper") + 4.6
+TRACKS["w"] = (ROW2_Y + 4.4, 1.2, ["t", "", "ref", "c6", "c6r", "gnd"])
+LOAD_BOTTOM = last_track("w") + 1.5
+TRACKS["x"] = (LOAD_BOTTOM + 4.7, 1.2, ["lt", "tap", "tapr", "vcc", "ltr"])
 WIDE = {"gnd": 1.0, "f": 0.9, "c6": 0.9, "vcc": 0.8}
 taps = {}
 
@@ -150,7 +160,6 @@ LOADS = {  # width, length, bottom net, top net
 LOAD_ROW = ["dummy", "rl1", "rl2", "rc6", "rl1", "rl2", "rc6", "rl1r", "rl2r", "rc6r",
             "rc6", "rl2", "rl1", "rc6", "rl2", "rl1", "dummy"]
 RESISTOR_PITCH = 2.4
-LOAD_BOTTOM = 31.1
 
 for index, kind in enumerate(LOAD_ROW):
     width, length, bottom_net, top_net = LOADS[kind]
@@ -165,7 +174,7 @@ for index, kind in enumerate(LOAD_ROW):
         vline(M1, x, top_terminal, tap("x", top_net, x, 0), 0.3)
 
 # replica supply resistor, above channel x and left of the tap bypass
-rlr_x, rlr_bottom = CENTER - 34.0, 43.0
+rlr_x, rlr_bottom = CENTER - 34.0, last_track("x") + 2.4
 place(pcell("rsil", w="8u", l="3.1u"), rlr_x, rlr_bottom)
 vline(M1, rlr_x + 1.0, tap("x", "ltr", rlr_x + 1.0, 0), rlr_bottom - 0.2, 0.3)
 via(rlr_x + 7.0, rlr_bottom + 3.3, 0, 2)
@@ -174,10 +183,10 @@ vline(M3, rlr_x + 7.0, tap("x", "vcc", rlr_x + 7.0, 2), rlr_bottom + 3.3, 0.4)
 # feedback resistors, below the IN devices
 FEEDBACK = {"rf": (0.5, 2.0, "in", "fb"), "rfr": (0.5, 2.0, "inr", "fbr"), "dummy": (0.5, 2.0, "gnd", "gnd")}
 FEEDBACK_ROW = ["dummy", "rf", "rf", "rfr", "rf", "rf", "dummy"]
-FEEDBACK_TOP = -14.0
+FEEDBACK_PITCH = 2.2  # keeps the RF via stacks on IN clear of the emitter stubs crossing it
 for index, kind in enumerate(FEEDBACK_ROW):
     width, length, top_net, bottom_net = FEEDBACK[kind]
-    x = CENTER + (index - (len(FEEDBACK_ROW) - 1) / 2) * RESISTOR_PITCH
+    x = CENTER + (index - (len(FEEDBACK_ROW) - 1) / 2) * FEEDBACK_PITCH
     place(pcell("rppd", w=f"{width:g}u", l=f"{length:g}u"), x - width / 2, FEEDBACK_TOP - length)
     top_terminal, bottom_terminal = FEEDBACK_TOP + 0.28, FEEDBACK_TOP - length - 0.28
     vline(M1, x, tap("z", bottom_net, x, 0), bottom_terminal, 0.3)
@@ -189,7 +198,6 @@ for index, kind in enumerate(FEEDBACK_ROW):
 
 # current sinks and diodes, left of the feedback resistors, the tap and F sinks nearest the middle
 # Drains go up to channel a on Metal4; gates and sources go down to channel z.
-MOS_TOP = -14.0
 SINKS = [  # width, fingers, drain, gate
     (6, 1, "tapr", "ib"), (4, 1, "ib", "ib"), (4, 1, "ih", "ih"),
     (5, 1, "fr", "ih"), (20, 4, "f", "ih"), (24, 4, "tap", "ib"),
@@ -227,9 +235,9 @@ for width, fingers, drain, gate in SINKS:
 # The tap bypass sits above channel x, its top plate strapped down across the load row to T in
 # channel w. The bias capacitors sit below channel z.
 CAPACITORS = [  # left, bottom, side, top net and channel, bottom net and channel
-    (CENTER - 10.0, 42.6, 20.0, ("t", "w"), ("tap", "x")),
-    (CENTER - 44.0, -39.0, 10.0, ("ih", "z"), ("gnd", "z")),
-    (CENTER - 30.0, -39.0, 10.0, ("ib", "z"), ("gnd", "z")),
+    (CENTER - 10.0, last_track("x") + 2.0, 20.0, ("t", "w"), ("tap", "x")),
+    (CENTER - 44.0, last_track("z") - 12.2, 10.0, ("ih", "z"), ("gnd", "z")),
+    (CENTER - 30.0, last_track("z") - 12.2, 10.0, ("ib", "z"), ("gnd", "z")),
 ]
 for left, bottom, side, (top_net, top_channel), (bottom_net, bottom_channel) in CAPACITORS:
     capacitor = pcell("cmim", w=f"{side:g}u", l=f"{side:g}u")
