@@ -21,8 +21,10 @@ We changed the floorplan in steps, rerunning the block testbench each time:
 | 5.8 um pitch, neighbouring cells sharing their substrate ring | 26.87 GHz | 19.78 GHz |
 | tap bypass over the load row, Q3 and Q4 next to the replica | 28.34 GHz | 20.65 GHz |
 | tap and F sinks moved next to the middle | 28.50 GHz | 20.75 GHz |
+| IN, T and the tap on the track next to their row, with a spare track beside them | 30.34 GHz | 21.86 GHz |
 
-The last layout carries 19 fF on T, 17 fF on the tap and 23 fF on IN (to ground). The chain's ac
-testbench with the extracted stage gives 23.9 GHz at tt and 18.3 GHz at ss_hot, with peaking of
-1.6 dB at ff_hot (0.8 dB on the schematic). The 20 GHz stretch bandwidth at ss_hot is now further
-away, and so is the 30 GHz allocation of the block, which the schematic already missed.
+The last layout carries 14 fF on T, 18 fF on the tap and 17 fF on IN (to ground), and the tap is
+now the largest lever. The chain's ac testbench with the extracted stage gives 25.0 GHz at tt and
+19.0 GHz at ss_hot (19.8 GHz on the schematic with its estimates), with peaking of 1.6 dB at
+ff_hot (0.8 dB on the schematic). The block still misses its 30 GHz allocation at ss_hot, as
+the schematic did.
