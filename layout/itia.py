@@ -1,10 +1,10 @@
 # itia layout: klayout -zz -rd output=build/gds/itia.gds -r layout/itia.py
 import os
-import sys
 
 import pya
 
-OUTPUT = globals().get("output") or (sys.argv[1] if len(sys.argv) > 1 else "build/gds/itia.gds")
+# The kit's PCells load only inside KLayout, which passes -rd values in as globals.
+OUTPUT = globals().get("output", "build/gds/itia.gds")
 KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2")
 
 layout = pya.Layout()
