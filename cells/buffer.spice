@@ -10,8 +10,8 @@ xrtn vcc outn gnd rsil w=4u l=28u
 * The shared base sits one resistor below VCC rather than on it. Tied straight to the supply,
 * the bases started the operating-point search 2.5 V above their emitters, and self-heating
 * turned that into a NaN that stopped the whole chain at the hot corners.
-xq3 outn cbase can gnd npn13G2 Nx=3   $ 6.25 mA, near peak fT
-xq4 outp cbase cbn gnd npn13G2 Nx=3
+xq3 outn cbase can gnd npn13G2 Nx=4   $ 1.9 mA per emitter at ff_hot like the pair, under the 9 mA knee
+xq4 outp cbase cbn gnd npn13G2 Nx=4
 xrcb vcc cbase gnd rsil w=1u l=7u   $ 50 ohm, 0.6 mV with both base currents
 xccb cbase gnd cap_cmim w=20u l=20u   $ 600 fF, AC ground for the bases
 
