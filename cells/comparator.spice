@@ -1,4 +1,4 @@
-* Latched comparator: npn preamplifier, divider level shift, StrongARM and SR latch
+* Latched comparator: npn preamplifier, divider level shift, StrongARM and set-reset latch
 .subckt comparator inp inn strobe dec vcc vdd_logic gnd ib
 
 * bias mirror
@@ -6,6 +6,7 @@ xmb0 ib ib gnd gnd sg13_hv_nmos w=4u l=1u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-
 xmt1 tail1 ib gnd gnd sg13_hv_nmos w=10u l=1u ng=2 as=3.4e-12 ad=3.4e-12 ps=2.068e-05 pd=2.068e-05                     ; x2.5, 250 uA first-stage tail
 xmt2 tail2 ib gnd gnd sg13_hv_nmos w=8u l=1u ng=2 as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05                    ; x2, 200 uA second-stage tail
 xmt3 tail3 ib gnd gnd sg13_hv_nmos w=8u l=1u ng=2 as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05                    ; x2, 200 uA third-stage tail
+xmt4 tail4 ib gnd gnd sg13_hv_nmos w=8u l=1u ng=2 as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05                    ; x2, 200 uA fourth-stage tail
 xcw_ib ib gnd cparasitic c=5f
 xcw_tail1 tail1 gnd cparasitic c=10f
 xcw_tail2 tail2 gnd cparasitic c=4f
@@ -90,6 +91,9 @@ xcw_o1n o1n gnd cparasitic c=15f
 
 * second stage
 * Eight a side, so its own offset is under 0.4 mV once divided by the first gain.
+* Stages two to four swing 0.3 V at most. Each one's base can sit at VCC while
+* the next collector is fully pulled down, so that swing is the largest forward
+* Vbc, and a larger swing saturated the stage at the untrimmed offset.
 xq2p1 o2n o1p tail2 gnd npn13G2 Nx=1
 xq2p2 o2n o1p tail2 gnd npn13G2 Nx=1
 xq2p3 o2n o1p tail2 gnd npn13G2 Nx=1
@@ -106,45 +110,71 @@ xq2n5 o2p o1n tail2 gnd npn13G2 Nx=1
 xq2n6 o2p o1n tail2 gnd npn13G2 Nx=1
 xq2n7 o2p o1n tail2 gnd npn13G2 Nx=1
 xq2n8 o2p o1n tail2 gnd npn13G2 Nx=1
-xr2p vcc o2p gnd rppd w=2u l=22.8u    ; 3 kohm, 0.3 V drop, gain near 10
-xr2n vcc o2n gnd rppd w=2u l=22.8u
+xr2p vcc o2p gnd rppd w=2u l=11.4u    ; 1.5 kohm, 0.3 V full swing, gain near 5.5
+xr2n vcc o2n gnd rppd w=2u l=11.4u
 xcw_o2p o2p gnd cparasitic c=6f
 xcw_o2n o2n gnd cparasitic c=6f
 
 * third stage
-* One more gain of about 9 ahead of the divider keeps the StrongARM's own
-* offset, up to 50 mV at 1.08 V and 100 C, to a few tenths of a mV at the input.
 xq3p1 o3n o2p tail3 gnd npn13G2 Nx=1
 xq3p2 o3n o2p tail3 gnd npn13G2 Nx=1
 xq3n1 o3p o2n tail3 gnd npn13G2 Nx=1
 xq3n2 o3p o2n tail3 gnd npn13G2 Nx=1
-xr3p vcc o3p gnd rppd w=2u l=19u    ; 2.5 kohm, 0.38 V with the divider current
-xr3n vcc o3n gnd rppd w=2u l=19u
+xr3p vcc o3p gnd rppd w=2u l=11.4u    ; 1.5 kohm, as the second stage
+xr3n vcc o3n gnd rppd w=2u l=11.4u
 xcw_o3p o3p gnd cparasitic c=5f
 xcw_o3n o3n gnd cparasitic c=5f
 xcw_tail3 tail3 gnd cparasitic c=3f
 
+* fourth stage
+* Two more stages of about 5 ahead of the divider keep the StrongARM's own
+* offset, up to 50 mV at 1.08 V and 100 C, to a few tenths of a mV at the input.
+xq4p1 o4n o3p tail4 gnd npn13G2 Nx=1
+xq4p2 o4n o3p tail4 gnd npn13G2 Nx=1
+xq4n1 o4p o3n tail4 gnd npn13G2 Nx=1
+xq4n2 o4p o3n tail4 gnd npn13G2 Nx=1
+xr4p vcc o4p gnd rppd w=2u l=9.5u    ; 1.25 kohm, 0.25 V swing plus 70 mV of divider current
+xr4n vcc o4n gnd rppd w=2u l=9.5u
+xcw_o4p o4p gnd cparasitic c=5f
+xcw_o4n o4n gnd cparasitic c=5f
+xcw_tail4 tail4 gnd cparasitic c=3f
+
 * level shift
-* A plain divider tracks VCC, so the latch inputs stay at 0.47 VCC (1.23 V at
+* A plain divider tracks VCC, so the latch inputs stay at 0.43 VCC (1.13 V at
 * 2.625 V) with the preamplifier off, whichever supply or bias comes first.
-* Its ratio error turns the 1 V common mode into a differential input of
+* Its ratio error turns the 2.2 V common mode into a differential input of
 * the latch, so the four resistors are large rppd (about 0.1 % each).
-xrdtp o3p lp gnd rppd w=2u l=162u   ; 21 kohm top, light load on o3p
-xrdbp lp gnd gnd rppd w=2u l=144u   ; 19 kohm bottom, ratio 0.47
-xrdtn o3n ln gnd rppd w=2u l=162u
-xrdbn ln gnd gnd rppd w=2u l=144u
+xrdtp o4p lp gnd rppd w=2u l=174u   ; 23 kohm top, light load on o4p
+xrdbp lp gnd gnd rppd w=2u l=132u   ; 17 kohm bottom, ratio 0.43 keeps the latch inputs near 0.95 V
+xrdtn o4n ln gnd rppd w=2u l=174u
+xrdbn ln gnd gnd rppd w=2u l=132u
 xclp lp gnd cap_cmim w=3.6u l=3.6u   ; 20 fF soaks up the latch kickback
 xcln ln gnd cap_cmim w=3.6u l=3.6u
 xcw_lp lp gnd cparasitic c=3f
 xcw_ln ln gnd cparasitic c=3f
 
+* latch supply
+* The latch and its logic run 0.1 V below VDD_LOGIC. Their decisions kick
+* nodes some tens of mV past their own rail, and on VDD_LOGIC itself that
+* broke the 1.32 V that an sg13_lv device may see at the fast corners.
+xrl vdd_logic vlatch gnd rppd w=2u l=7.6u   ; 1 kohm
+xml vlatch ib gnd gnd sg13_hv_nmos w=4u l=1u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06   ; 100 uA sets the drop
+xcl vlatch gnd cap_cmim w=36u l=36u   ; 2 pF holds the rail through a decision
+xcw_vlatch vlatch gnd cparasitic c=10f
+
 * internal clock
-* Two small inverters soften the 20 ps strobe edge, so the precharge devices
-* kick the latch nodes less far above VDD_LOGIC.
-xmc1n clkb strobe gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06             ; small first stage, slow edge
-xmc1p clkb strobe vdd_logic vdd_logic sg13_lv_pmos w=0.6u l=0.13u ng=1 as=2.04e-13 ad=2.04e-13 ps=1.88e-06 pd=1.88e-06 ; twice the NMOS for a symmetric edge
+* The strobe reaches the first inverter through an RC of about 40 ps, and two
+* small inverters soften the edge further. A 20 ps edge straight on the gate
+* kicked clkb and the precharged latch nodes above VDD_LOGIC. The divider
+* keeps the gate 10 % below the strobe's own high level, so a small dip of
+* clkb under ground cannot put 1.32 V across the inverter.
+xrsf strobe strobe_f gnd rppd w=1u l=7.2u   ; 2 kohm
+xrsg strobe_f gnd gnd rppd w=1u l=65u       ; 18 kohm, ratio 0.9
+xcsf strobe_f gnd cap_cmim w=3.6u l=3.6u    ; 20 fF
+xmc1n clkb strobe_f gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06             ; small first stage, slow edge
+xmc1p clkb strobe_f vlatch vlatch sg13_lv_pmos w=0.6u l=0.13u ng=1 as=2.04e-13 ad=2.04e-13 ps=1.88e-06 pd=1.88e-06 ; twice the NMOS for a symmetric edge
 xmc2n clk clkb gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06                    ; drives tail and precharge
-xmc2p clk clkb vdd_logic vdd_logic sg13_lv_pmos w=2u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06        ; twice the NMOS
+xmc2p clk clkb vlatch vlatch sg13_lv_pmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06          ; slow rising edge, less kick on o1 and o2
 xcw_clkb clkb gnd cparasitic c=2f
 xcw_clk clk gnd cparasitic c=4f
 
@@ -154,39 +184,38 @@ xmin1 x1 lp tail gnd sg13_lv_nmos w=2u l=0.5u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68
 xmin2 x2 ln tail gnd sg13_lv_nmos w=2u l=0.5u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06                       ; matches xmin1
 xmn1 o1 o2 x1 gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06                         ; minimum L for fast regeneration
 xmn2 o2 o1 x2 gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06                         ; matches xmn1
-xmp1 o1 o2 vdd_logic vdd_logic sg13_lv_pmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06            ; same width as xmn1, weaker
-xmp2 o2 o1 vdd_logic vdd_logic sg13_lv_pmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06            ; matches xmp1
-xmr1 o1 clk vdd_logic vdd_logic sg13_lv_pmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06         ; precharge in under 1 ns
-xmr2 o2 clk vdd_logic vdd_logic sg13_lv_pmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06         ; matches xmr1
+xmp1 o1 o2 vlatch vlatch sg13_lv_pmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06            ; same width as xmn1, weaker
+xmp2 o2 o1 vlatch vlatch sg13_lv_pmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06            ; matches xmp1
+xmr1 o1 clk vlatch vlatch sg13_lv_pmos w=0.3u l=0.13u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06         ; precharge in under 1 ns, small Cgd
+xmr2 o2 clk vlatch vlatch sg13_lv_pmos w=0.3u l=0.13u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06         ; matches xmr1
 xcw_tail tail gnd cparasitic c=2f
 xcw_x1 x1 gnd cparasitic c=2f
 xcw_x2 x2 gnd cparasitic c=2f
 xcw_o1 o1 gnd cparasitic c=2f
 xcw_o2 o2 gnd cparasitic c=2f
 
-* SR latch
+* set-reset latch
 * Inverters give o1 and o2 the same load whatever the latch holds. Wired
 * straight to the latch gates, the held state tipped the next decision.
-xmi1n set o1 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06                    ; small load on o1
-xmi1p set o1 vdd_logic vdd_logic sg13_lv_pmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06          ; twice the NMOS
-xmi2n reset o2 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06                  ; matches xmi1n
-xmi2p reset o2 vdd_logic vdd_logic sg13_lv_pmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06        ; matches xmi1p
-xmsqpa sqs reset vdd_logic vdd_logic sg13_lv_pmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06      ; stacked pair, twice the NMOS
-xmsqpb q qb sqs vdd_logic sg13_lv_pmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06                 ; stacked pair, twice the NMOS
-xmsqna q reset gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06                  ; small, state held only
-xmsqnb q qb gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06                     ; small, state held only
-xmsqbpa sqbs set vdd_logic vdd_logic sg13_lv_pmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06      ; stacked pair, twice the NMOS
-xmsqbpb qb q sqbs vdd_logic sg13_lv_pmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06               ; stacked pair, twice the NMOS
-xmsqbna qb set gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06                  ; small, state held only
-xmsqbnb qb q gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06                    ; small, state held only
+xmi1n set o1 gnd gnd sg13_lv_nmos w=0.5u l=0.4u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06                     ; long L, slow falling edge
+xmi1p set o1 vlatch vlatch sg13_lv_pmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06          ; twice the NMOS
+xmi2n reset o2 gnd gnd sg13_lv_nmos w=0.5u l=0.4u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06                   ; matches xmi1n
+xmi2p reset o2 vlatch vlatch sg13_lv_pmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06        ; matches xmi1p
+* Set and reset pull one side of a weak cross-coupled pair to ground. A NOR
+* latch left its PMOS stack node floating, and gate edges lifted it 0.15 V
+* above VDD_LOGIC at each decision.
+xmss qb set gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06                       ; overrides the keeper
+xmsr q reset gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06                      ; matches xmss
+xmkqp q qb vlatch vlatch sg13_lv_pmos w=0.6u l=0.13u ng=1 as=2.04e-13 ad=2.04e-13 ps=1.88e-06 pd=1.88e-06          ; weak keeper, set and reset overcome it
+xmkqn q qb gnd gnd sg13_lv_nmos w=0.6u l=0.13u ng=1 as=2.04e-13 ad=2.04e-13 ps=1.88e-06 pd=1.88e-06                     ; holds the low side
+xmkbp qb q vlatch vlatch sg13_lv_pmos w=0.6u l=0.13u ng=1 as=2.04e-13 ad=2.04e-13 ps=1.88e-06 pd=1.88e-06          ; matches xmkqp, set and reset overcome it
+xmkbn qb q gnd gnd sg13_lv_nmos w=0.6u l=0.13u ng=1 as=2.04e-13 ad=2.04e-13 ps=1.88e-06 pd=1.88e-06                     ; matches xmkqn
 
 * output driver
 xmdn dec qb gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06                       ; drives the kit buffer and wire
-xmdp dec qb vdd_logic vdd_logic sg13_lv_pmos w=2u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06           ; twice the NMOS
+xmdp dec qb vlatch vlatch sg13_lv_pmos w=2u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06           ; twice the NMOS
 xcw_set set gnd cparasitic c=2f
 xcw_reset reset gnd cparasitic c=2f
 xcw_q q gnd cparasitic c=2f
 xcw_qb qb gnd cparasitic c=2f
-xcw_sqs sqs gnd cparasitic c=2f
-xcw_sqbs sqbs gnd cparasitic c=2f
 .ends comparator
