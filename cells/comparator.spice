@@ -157,8 +157,10 @@ xcw_ln ln gnd cparasitic c=3f
 * The latch and its logic run 0.1 V below VDD_LOGIC. Their decisions kick
 * nodes some tens of mV past their own rail, and on VDD_LOGIC itself that
 * broke the 1.32 V that an sg13_lv device may see at the fast corners.
+* The drop comes from a resistor divider, so it is there whenever VDD_LOGIC
+* is, even with IREF still off.
 xrl vdd_logic vlatch gnd rppd w=2u l=7.6u   ; 1 kohm
-xml vlatch ib gnd gnd sg13_hv_nmos w=4u l=1u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06   ; 100 uA sets the drop
+xrls vlatch gnd gnd rppd w=1u l=43u         ; 12 kohm, about 100 uA and a 0.1 V drop
 xcl vlatch gnd cap_cmim w=36u l=36u   ; 2 pF holds the rail through a decision
 xcw_vlatch vlatch gnd cparasitic c=10f
 

@@ -21,7 +21,19 @@ xmfp0 hp gu gnd gnd sg13_hv_nmos w=10.3u l=1u ng=2 as=3.0p ad=2.5p ps=12u pd=1u 
 xmfn0 hn gu gnd gnd sg13_hv_nmos w=10.3u l=1u ng=2 as=3.0p ad=2.5p ps=12u pd=1u
 xmfn1 hn gu gnd gnd sg13_hv_nmos w=10.3u l=1u ng=2 as=3.0p ad=2.5p ps=12u pd=1u
 
+* gate line bias
+* Every switch gate line is pulled toward mid-supply through 50 kohm, so the kit
+* buffers and the inverters that drive it hold it some tens of mV inside both
+* rails. A line held right at VDD_LOGIC or ground has no margin to the 1.32 V
+* that an sg13_lv device may see, and the switches' gate capacitance kicks it
+* by a few mV whenever the cascode sources move (data, supply ramps).
+xrgt vdd_logic gmid gnd rppd w=1u l=36u   $ 10 kohm
+xrgb gmid gnd gnd rppd w=1u l=36u         $ 10 kohm, gmid at half VDD_LOGIC
+xcgm gmid gnd cap_cmim w=18u l=18u        $ 0.5 pF, holds gmid against the line currents
+
 * bit 0
+xrg0 d0 gmid gnd rppd w=0.5u l=95u   $ 50 kohm
+xrgn0 d0b gmid gnd rppd w=0.5u l=95u
 xmip0 d0b d0 vdd_logic vdd_logic sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.6u pd=2.6u   $ minimum inverter
 xmin0 d0b d0 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xmsp0 hp d0 b0 gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u   $ 1 um per unit, Vgs 0.6 V
@@ -29,6 +41,8 @@ xmsn0 hn d0b b0 gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd
 xmu0_0 b0 gu gnd gnd sg13_hv_nmos w=10.3u l=1u ng=2 as=3.0p ad=2.5p ps=12u pd=1u
 
 * bit 1
+xrg1 d1 gmid gnd rppd w=0.5u l=95u   $ 50 kohm
+xrgn1 d1b gmid gnd rppd w=0.5u l=95u
 xmip1 d1b d1 vdd_logic vdd_logic sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.6u pd=2.6u   $ minimum inverter
 xmin1 d1b d1 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xmsp1 hp d1 b1 gnd sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
@@ -37,6 +51,8 @@ xmu1_0 b1 gu gnd gnd sg13_hv_nmos w=10.3u l=1u ng=2 as=3.0p ad=2.5p ps=12u pd=1u
 xmu1_1 b1 gu gnd gnd sg13_hv_nmos w=10.3u l=1u ng=2 as=3.0p ad=2.5p ps=12u pd=1u
 
 * bit 2
+xrg2 d2 gmid gnd rppd w=0.5u l=95u   $ 50 kohm
+xrgn2 d2b gmid gnd rppd w=0.5u l=95u
 xmip2 d2b d2 vdd_logic vdd_logic sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.6u pd=2.6u   $ minimum inverter
 xmin2 d2b d2 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xmsp2 hp d2 b2 gnd sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
@@ -47,6 +63,8 @@ xmu2_2 b2 gu gnd gnd sg13_hv_nmos w=10.3u l=1u ng=2 as=3.0p ad=2.5p ps=12u pd=1u
 xmu2_3 b2 gu gnd gnd sg13_hv_nmos w=10.3u l=1u ng=2 as=3.0p ad=2.5p ps=12u pd=1u
 
 * bit 3
+xrg3 d3 gmid gnd rppd w=0.5u l=95u   $ 50 kohm
+xrgn3 d3b gmid gnd rppd w=0.5u l=95u
 xmip3 d3b d3 vdd_logic vdd_logic sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.6u pd=2.6u   $ minimum inverter
 xmin3 d3b d3 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xmsp3 hp d3 b3 gnd sg13_lv_nmos w=8u l=0.13u ng=2 as=2.32p ad=1.92p ps=9.16u pd=0.96u
@@ -61,6 +79,8 @@ xmu3_6 b3 gu gnd gnd sg13_hv_nmos w=10.3u l=1u ng=2 as=3.0p ad=2.5p ps=12u pd=1u
 xmu3_7 b3 gu gnd gnd sg13_hv_nmos w=10.3u l=1u ng=2 as=3.0p ad=2.5p ps=12u pd=1u
 
 * bit 4
+xrg4 d4 gmid gnd rppd w=0.5u l=95u   $ 50 kohm
+xrgn4 d4b gmid gnd rppd w=0.5u l=95u
 xmip4 d4b d4 vdd_logic vdd_logic sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.6u pd=2.6u   $ minimum inverter
 xmin4 d4b d4 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xmsp4 hp d4 b4 gnd sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.84p ps=10.1u pd=1.92u
@@ -83,6 +103,8 @@ xmu4_14 b4 gu gnd gnd sg13_hv_nmos w=10.3u l=1u ng=2 as=3.0p ad=2.5p ps=12u pd=1
 xmu4_15 b4 gu gnd gnd sg13_hv_nmos w=10.3u l=1u ng=2 as=3.0p ad=2.5p ps=12u pd=1u
 
 * bit 5
+xrg5 d5 gmid gnd rppd w=0.5u l=95u   $ 50 kohm
+xrgn5 d5b gmid gnd rppd w=0.5u l=95u
 xmip5 d5b d5 vdd_logic vdd_logic sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.6u pd=2.6u   $ minimum inverter
 xmin5 d5b d5 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xmsp5 hp d5 b5 gnd sg13_lv_nmos w=32u l=0.13u ng=8 as=8.08p ad=7.68p ps=12u pd=3.84u

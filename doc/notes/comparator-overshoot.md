@@ -7,7 +7,7 @@ A smaller overshoot remained wherever a fast gate edge couples into a node held 
 Three changes bring it under the row at every corner:
 
 - The NOR latch became a weak cross-coupled inverter pair whose sides are pulled to ground by set and reset. No node of it floats.
-- The latch, its clock inverters and the output inverter run from their own rail, 0.1 V below VDD_LOGIC (1 kΩ from VDD_LOGIC, a 100 µA sink from the comparator's bias, 2 pF). At 1.32 V, kicks of some tens of mV above the latch's own rail or below ground stay under 1.32 V. At 1.08 V the latch still decides within about 1.3 ns, well inside the strobe.
+- The latch, its clock inverters and the output inverter run from their own rail, 0.1 V below VDD_LOGIC (1 kΩ from VDD_LOGIC and 12 kΩ to ground, with 2 pF). At 1.32 V, kicks of some tens of mV above the latch's own rail or below ground stay under 1.32 V. At 1.08 V the latch still decides within about 1.3 ns, well inside the strobe.
 - The strobe reaches the first inverter through 2 kΩ and 20 fF, with 18 kΩ to ground, so its gate never reaches VDD_LOGIC and a small dip of clkb under ground cannot add to it.
 
 The comparator testbench now reads 1.27 V at ff_cold, where the largest pair is the set line just under ground against the latch rail. With the strobe stopped, as during the supply ramps and after the trim, nothing switches.
