@@ -10,7 +10,7 @@ GENERATED := bench/probes_stress.spice bench/probes_currents.spice bench/prbs7_d
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all rtl generated layout picture test signoff check clean
+.PHONY: all rtl generated layout picture test signoff check crossed clean
 
 all: rtl generated layout
 
@@ -54,6 +54,23 @@ signoff: all
 	done
 
 check: test signoff
+
+# Crossed corners, outside CI: each block's shortest testbench once at each corner of crossed/crossed.toml.
+CROSSED_BENCHES := startup itia_block converter_block buffer_block dac_sweep comparator stab ac
+CROSSED_CORNERS := x_ss_cold_high x_ff_hot_low x_ffmos_wcs_cold x_ffmos_wcs_hot x_ssmos_bcs_cold x_ssmos_bcs_hot
+
+crossed: all
+	rm -rf build/crossed
+	$(MAKE) $(addprefix build/crossed/,$(addsuffix .log,$(CROSSED_BENCHES)))
+	grep -h "^row \|run failed\|runs failed\|ngspice:" build/crossed/*.log
+
+# One testbench a job, so that `make -j4 crossed` keeps one run folder a worker.
+build/crossed/%.log:
+	mkdir -p build/crossed
+	for corner in $(CROSSED_CORNERS); do \
+		signoff sim crossed/crossed.toml $* --corner $$corner >> $@.part 2>&1; \
+	done
+	mv $@.part $@
 
 clean:
 	rm -rf build

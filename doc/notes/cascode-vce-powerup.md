@@ -12,3 +12,10 @@ collector_emitter_ramp is on the pending list.
 The ramp testbench first tied the code inputs straight to ground and VDD_LOGIC, so the generated
 probes, which name the code nets, failed to parse. It now drives named code nets from 0 V sources.
 Before the start-up ringing was shortened, the same testbench did not finish within 30 minutes.
+
+With the cascode base fed from VCC through a resistor (see the note on input stage ringing), the
+ramp testbench at ff_cold, VCC first, holds Q2 below 0.97 V throughout. Its worst device is now the
+converter's reference-side npn, at 1.653 V 13.5 ns after the start of the VCC ramp. The converter's
+collectors sit at VCC until its tail mirror, whose gate of about 1 pF is charged by I_H, brings the
+tail current up, while the emitters already follow REF and T. The row stays on the pending list
+until the converter's bias comes up with the rest of the chain.
