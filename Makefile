@@ -4,6 +4,7 @@ PYTHON ?= python3
 CELLS := $(filter-out cells/tia.spice,$(wildcard cells/*.spice))
 STDCELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 DUT_NODES := in outp outn vcc 0 vdd_logic iref code0 code1 code2 code3 code4 code5 strobe dec
+DRAWN := xitia
 
 GENERATED := bench/probes_stress.spice bench/probes_currents.spice bench/prbs7_data.spice bench/prbs7_stress.spice
 
@@ -23,7 +24,7 @@ build/rtl/trim_sar.vvp: rtl/trim_sar.sv rtl/trim_sar_cosim.sv
 generated: $(GENERATED)
 
 bench/probes_stress.spice bench/probes_currents.spice &: tools/probes.py cells/tia.spice $(CELLS)
-	$(PYTHON) tools/probes.py --cells cells/tia.spice $(CELLS) $(STDCELLS) --nodes "$(DUT_NODES)" \
+	$(PYTHON) tools/probes.py --cells cells/tia.spice $(CELLS) $(STDCELLS) --nodes "$(DUT_NODES)" --drawn "$(DRAWN)" \
 		--stress bench/probes_stress.spice --currents bench/probes_currents.spice
 
 bench/prbs7_data.spice: tools/prbs.py
