@@ -30,14 +30,24 @@ xbuf mp mn outp outn vcc gnd ib_buf buffer
 xcmp outp outn strobe_a dec_a vcc vdd_logic gnd ib_cmp comparator
 
 * logic boundary
-xbc0 d0 code0 vdd_logic gnd sg13g2_buf_1
-xbc1 d1 code1 vdd_logic gnd sg13g2_buf_1
-xbc2 d2 code2 vdd_logic gnd sg13g2_buf_1
-xbc3 d3 code3 vdd_logic gnd sg13g2_buf_1
-xbc4 d4 code4 vdd_logic gnd sg13g2_buf_1
-xbc5 d5 code5 vdd_logic gnd sg13g2_buf_1
-xbs strobe_a strobe vdd_logic gnd sg13g2_buf_2
-xbd dec dec_a vdd_logic gnd sg13g2_buf_1
+* The boundary buffers run between rails about 20 mV inside VDD_LOGIC and ground. The DAC
+* switches kick the code lines by a fraction of a mV during data and supply ramps, and the
+* comparator kicks the strobe and decision lines. Through a buffer's output stage that reached its
+* inner node, which sits on a rail, and any kick put an sg13_lv device over the 1.32 V that it may
+* see at the high logic supply.
+xrcode vdd_logic vcode gnd rppd w=4u l=2.93u   $ 200 ohm
+xrbleed vcode gcode gnd rppd w=1u l=49u   $ 12.8 kohm, 100 uA sets both drops with every line idle
+xrcgnd gcode gnd gnd rppd w=4u l=2.93u   $ 200 ohm
+xccode vcode gnd cap_cmim w=20u l=20u   $ 0.6 pF
+xccgnd gcode gnd cap_cmim w=20u l=20u
+xbc0 d0 code0 vcode gcode sg13g2_buf_1
+xbc1 d1 code1 vcode gcode sg13g2_buf_1
+xbc2 d2 code2 vcode gcode sg13g2_buf_1
+xbc3 d3 code3 vcode gcode sg13g2_buf_1
+xbc4 d4 code4 vcode gcode sg13g2_buf_1
+xbc5 d5 code5 vcode gcode sg13g2_buf_1
+xbs strobe_a strobe vcode gcode sg13g2_buf_2
+xbd dec dec_a vcode gcode sg13g2_buf_1
 
 * wire loads between blocks
 xcw_t t gnd cparasitic c=8f        $ itia to converter, about 40 um
