@@ -16,3 +16,11 @@ low, and the same kicks on the code line reach it through the gate-drain capacit
 buffer's output stage. The DAC cannot hold that node off the rail. The fix needs the line the
 buffers drive to stay still, for example a DAC-local inverter between each code line and its
 switches, or the boundary buffers on a supply below VDD_LOGIC like the comparator's latch.
+
+The boundary buffers (the six code buffers, the strobe buffer and the decision buffer) now run
+between two rails made from VDD_LOGIC by a 200 Ω, 12.8 kΩ, 200 Ω divider, each held by 0.6 pF,
+about 20 mV inside VDD_LOGIC and ground. A rail on the high side alone was not enough: the inner
+node of a buffer whose input is high sat on ground, and a kick below ground put 1.32024 V between
+its gate and drain at ff_hot. With both rails moved in, the stress testbench reads 1.2986 V at
+ff_hot, and the ramp testbench 1.3026 V at ff_cold and 1.2998 V at ff_hot (schematic, with the
+input stage extracted).
