@@ -62,16 +62,15 @@ CROSSED_CORNERS := x_ss_cold_high x_ff_hot_low x_ffmos_wcs_cold x_ffmos_wcs_hot 
 
 crossed: all
 	rm -rf build/crossed
-	$(MAKE) $(addprefix build/crossed/,$(addsuffix .log,$(CROSSED_BENCHES)))
-	grep -h "^row \|run failed\|runs failed\|ngspice:" build/crossed/*.log
+	$(MAKE) -k $(addprefix build/crossed/,$(addsuffix .log,$(CROSSED_BENCHES))); status=$$?; \
+	grep -h "^row \|not measured\|runs failed" build/crossed/*.log; exit $$status
 
 # One testbench a job, so that `make -j4 crossed` keeps one run folder a worker.
 build/crossed/%.log:
 	mkdir -p build/crossed
-	for corner in $(CROSSED_CORNERS); do \
-		signoff sim crossed/crossed.toml $* --corner $$corner >> $@.part 2>&1; \
-	done
-	mv $@.part $@
+	status=0; for corner in $(CROSSED_CORNERS); do \
+		signoff sim -j 2 crossed/crossed.toml $* --corner $$corner >> $@.part 2>&1 || status=1; \
+	done; mv $@.part $@; exit $$status
 
 clean:
 	rm -rf build
