@@ -5,7 +5,7 @@ CELLS := $(filter-out cells/tia.spice,$(wildcard cells/*.spice))
 STDCELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 DUT_NODES := in outp outn vcc 0 vdd_logic iref code0 code1 code2 code3 code4 code5 strobe dec
 
-GENERATED := bench/probes_stress.spice bench/probes_currents.spice bench/prbs7_data.spice bench/prbs7_stress.spice
+GENERATED := bench/probes_stress.spice bench/probes_currents.spice bench/thermal_hold.spice bench/prbs7_data.spice bench/prbs7_stress.spice
 
 .PHONY: all rtl generated test signoff check clean
 
@@ -22,6 +22,9 @@ generated: $(GENERATED)
 bench/probes_stress.spice bench/probes_currents.spice &: tools/probes.py cells/tia.spice $(CELLS)
 	$(PYTHON) tools/probes.py --cells cells/tia.spice $(CELLS) $(STDCELLS) --nodes "$(DUT_NODES)" \
 		--stress bench/probes_stress.spice --currents bench/probes_currents.spice
+
+bench/thermal_hold.spice: tools/thermal_hold.py tools/probes.py cells/tia.spice $(CELLS)
+	$(PYTHON) tools/thermal_hold.py --cells cells/tia.spice $(CELLS) $(STDCELLS) --nodes "$(DUT_NODES)" --output $@
 
 bench/prbs7_data.spice: tools/prbs.py
 	$(PYTHON) tools/prbs.py --periods 3 --start 130e-9 --amplitude 100e-6 --name prbs7_data > $@
