@@ -35,16 +35,21 @@ bench/prbs7_data.spice: tools/prbs.py
 bench/prbs7_stress.spice: tools/prbs.py
 	$(PYTHON) tools/prbs.py --periods 1 --start 1e-9 --amplitude 500e-6 --name prbs7_stress > $@
 
-layout: build/gds/itia.gds
+layout: build/gds/itia.gds build/gds/converter.gds
 
 build/gds/itia.gds: layout/itia.py
 	mkdir -p build/gds
 	klayout -zz -rd output=$@ -r layout/itia.py
 
-# The committed picture of the input stage in doc/ is made here.
-picture: layout/itia.py
+build/gds/converter.gds: layout/converter.py
+	mkdir -p build/gds
+	klayout -zz -rd output=$@ -r layout/converter.py
+
+# The committed pictures of the drawn blocks in doc/ are made here.
+picture: layout/itia.py layout/converter.py
 	mkdir -p build/gds
 	klayout -zz -rd output=build/gds/itia.gds -rd png=doc/itia-layout.png -r layout/itia.py
+	klayout -zz -rd output=build/gds/converter.gds -rd png=doc/converter-layout.png -r layout/converter.py
 
 test: all
 	$(PYTHON) -m pytest -p no:cacheprovider -q tests

@@ -62,15 +62,4 @@ xmsp ep ib gnd gnd sg13_hv_nmos w=32u l=0.5u ng=4 as=9.6p ad=7.7p ps=40u pd=2u  
 xmsn en ib gnd gnd sg13_hv_nmos w=32u l=0.5u ng=4 as=9.6p ad=7.7p ps=40u pd=2u
 xcib ib gnd cap_cmim w=10u l=10u   $ 150 fF
 
-* wire loads
-xcw_cp cp gnd cparasitic c=8f   $ collectors to DAC and shift, 40 um
-xcw_cn cn gnd cparasitic c=8f
-xcw_outp outp gnd cparasitic c=6f   $ shifted outputs to buffer, 30 um
-xcw_outn outn gnd cparasitic c=6f
-xcw_ep ep gnd cparasitic c=4f
-xcw_en en gnd cparasitic c=4f
-xcw_top top gnd cparasitic c=5f
-xcw_tail tail gnd cparasitic c=8f
-xcw_reff reff gnd cparasitic c=3f
-
 .ends converter
