@@ -29,9 +29,10 @@ Most of the shifted outputs' load is the Metal5 bottom plate of the 2 pF shift c
 14 fF to the substrate for the 36.5 um plate alone, so the layout can't remove it. The schematic puts
 the top plate on the collector, which is the better way round, because a collector femtofarad costs
 more than an output one. Magic also gives the top plate 5.2 fF to the substrate, although the bottom
-plate covers it, and that lands on cp and cn. A shorter collector track would take a few
-femtofarads off each collector at most (a pair in two facing rows roughly halves its length), for
-about 1 GHz of block bandwidth.
+plate covers it, and that lands on cp and cn. The collector track itself is worth about 5 fF
+(62 um of Metal2 extracted alone gives 5.0 fF, and 4.0 fF on Metal4). A pair in two facing rows
+would roughly halve that track but lengthen the load stubs, for well under 1 GHz of block
+bandwidth, so the single row stays.
 
 In the chain the extracted converter costs about 1 GHz. A hand run of the ac testbench with both
 blocks extracted gives 23.55 GHz at tt and 18.26 GHz at ss_hot (52.84 and 51.42 dBohm, 1.16 and
