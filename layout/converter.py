@@ -90,6 +90,7 @@ emitter_xs = []
 for index, kind in enumerate(ROW):
     x = index * PITCH
     if kind == "dummy":
+        # collector, base and emitter on one net, so that LVS drops it
         place(npn.cell_index(), x, 0)
         box(M1, x + 0.56, -1.2, x + 0.96, 1.2)
         via(x + 0.76, 0, 0, 1)
@@ -108,6 +109,7 @@ for index, kind in enumerate(ROW):
         vline(M1, x - 0.5, 1.05, tap("high", base, x - 0.5, 0), 0.4)
         via(x - 0.5, 0, 1, 2)
         vline(M3, x - 0.5, tap("low", emitter, x - 0.5, 2), 0, 0.4)
+        # collector up to the shared load node on Metal4, over its own cell
         vline(M1, x + 0.5, -1.6, -1.05, 0.4)
         via(x + 0.5, -1.6, 0, 3)
         vline(M4, x + 0.5, -1.6, tap("x", "top", x + 0.5, 3), 0.6)
