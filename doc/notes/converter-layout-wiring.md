@@ -11,8 +11,9 @@ the schematic's figures with estimated wire loads:
 | tt | 40.97 GHz | 32.31 GHz |
 | ss_hot | 34.22 GHz | 28.05 GHz |
 
-Extraction gives about 15 fF to ground on each collector, 16 fF on each shifted output, 43 fF on the
-tail and 24 fF on the shared load node, where the schematic had guessed 8, 6, 8 and 5 fF. A hand
+Extraction gives about 15 fF to ground on each collector and 16 fF on each shifted output, and
+43 fF and 24 fF in all on the tail and the shared load node, where the schematic had guessed 8, 6, 8
+and 5 fF. A hand
 run of the block testbench at tt with the wiring capacitance of one net left out at a time shows
 where it costs bandwidth:
 
