@@ -32,8 +32,9 @@ the top plate on the collector, which is the better way round, because a collect
 more than an output one. Magic also gives the top plate 5.2 fF to the substrate, although the bottom
 plate covers it, and that lands on cp and cn. The collector track itself is worth about 5 fF
 (62 um of Metal2 extracted alone gives 5.0 fF, and 4.0 fF on Metal4). A pair in two facing rows
-would roughly halve that track but lengthen the load stubs, for well under 1 GHz of block
-bandwidth, so the single row stays.
+would roughly halve that track but lengthen the load stubs. At about 0.3 GHz of block bandwidth per
+femtofarad on a collector (from the table above), we estimate well under 1 GHz for it. That
+floorplan was not drawn, and the single row stays.
 
 In the chain the extracted converter costs about 1 GHz. A hand run of the ac testbench with both
 blocks extracted gives 23.55 GHz at tt and 18.26 GHz at ss_hot (52.84 and 51.42 dBohm, 1.16 and
