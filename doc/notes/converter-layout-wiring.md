@@ -13,9 +13,8 @@ the schematic's figures with estimated wire loads:
 
 Extraction gives about 15 fF to ground on each collector and 16 fF on each shifted output, and
 43 fF and 24 fF in all on the tail and the shared load node, where the schematic had guessed 8, 6, 8
-and 5 fF. A hand
-run of the block testbench at tt with the wiring capacitance of one net left out at a time shows
-where it costs bandwidth:
+and 5 fF. A hand run of the block testbench at tt with the wiring capacitance of one net left out at
+a time shows where it costs bandwidth:
 
 | Net left out | Block bandwidth at tt |
 |---|---|
