@@ -4,7 +4,11 @@ PYTHON ?= python3
 CELLS := $(filter-out cells/tia.spice,$(wildcard cells/*.spice))
 STDCELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 DUT_NODES := in outp outn vcc 0 vdd_logic iref code0 code1 code2 code3 code4 code5 strobe dec
-DRAWN := xitia
+
+# Probes and thermal holds name the devices of drawn blocks as their extraction does.
+DRAWN := itia converter
+EXTRACTED := $(addprefix build/extracted/,$(addsuffix .spice,$(DRAWN)))
+NETLISTS := $(EXTRACTED) cells/tia.spice $(filter-out $(addprefix cells/,$(addsuffix .spice,$(DRAWN))),$(CELLS)) $(STDCELLS)
 
 GENERATED := bench/probes_stress.spice bench/probes_currents.spice bench/thermal_hold.spice bench/prbs7_data.spice bench/prbs7_stress.spice
 
@@ -23,12 +27,15 @@ build/rtl/trim_sar.vvp: rtl/trim_sar.sv rtl/trim_sar_cosim.sv
 
 generated: $(GENERATED)
 
-bench/probes_stress.spice bench/probes_currents.spice &: tools/probes.py cells/tia.spice $(CELLS)
-	$(PYTHON) tools/probes.py --cells cells/tia.spice $(CELLS) $(STDCELLS) --nodes "$(DUT_NODES)" --drawn "$(DRAWN)" \
+bench/probes_stress.spice bench/probes_currents.spice &: tools/probes.py cells/tia.spice $(CELLS) $(EXTRACTED)
+	$(PYTHON) tools/probes.py --cells $(NETLISTS) --nodes "$(DUT_NODES)" \
 		--stress bench/probes_stress.spice --currents bench/probes_currents.spice
 
-bench/thermal_hold.spice: tools/thermal_hold.py tools/probes.py cells/tia.spice $(CELLS)
-	$(PYTHON) tools/thermal_hold.py --cells cells/tia.spice $(CELLS) $(STDCELLS) --nodes "$(DUT_NODES)" --output $@
+bench/thermal_hold.spice: tools/thermal_hold.py tools/probes.py cells/tia.spice $(CELLS) $(EXTRACTED)
+	$(PYTHON) tools/thermal_hold.py --cells $(NETLISTS) --nodes "$(DUT_NODES)" --output $@
+
+build/extracted/%.spice: build/gds/%.gds cells/%.spice signoff/%.toml
+	signoff extract signoff/$*.toml $*
 
 bench/prbs7_data.spice: tools/prbs.py
 	$(PYTHON) tools/prbs.py --periods 3 --start 130e-9 --amplitude 100e-6 --name prbs7_data > $@

@@ -9,10 +9,10 @@ import probes  # noqa: E402
 CELLS = ROOT / "tests/cases/probe_cells.spice"
 
 
-def generate(tmp_path, drawn="", nodes="na nb nc vdd 0"):
+def generate(tmp_path, nodes="na nb nc vdd 0"):
     stress, currents = tmp_path / "stress.spice", tmp_path / "currents.spice"
     done = subprocess.run([sys.executable, ROOT / "tools/probes.py", "--cells", CELLS, "--top", "top",
-                           "--nodes", nodes, "--drawn", drawn, "--stress", stress, "--currents", currents],
+                           "--nodes", nodes, "--stress", stress, "--currents", currents],
                           capture_output=True, text=True)
     return done, stress, currents
 
@@ -26,12 +26,13 @@ def test_vce_is_collector_minus_emitter_and_vbc_base_minus_collector(tmp_path):
     assert "lv_worst: xdut.xsw" in text
 
 
-def test_paralleled_units_lose_their_current_probe_only_in_a_drawn_block(tmp_path):
-    _, _, currents = generate(tmp_path, drawn="xdrawn")
-    text = currents.read_text()
-    assert "@q.xdut.xdrawn.xq1a." not in text and "@q.xdut.xdrawn.xq1b." not in text
-    assert "@q.xdut.xdrawn.xq2.qnpn13g2[ic]" in text
-    assert "@q.xdut.xplain.xq1a.qnpn13g2[ic]" in text
+def test_an_extracted_netlist_given_first_replaces_the_schematic(tmp_path):
+    extracted = tmp_path / "stage.spice"
+    extracted.write_text(".subckt stage c b e gnd\nX7 c b e gnd npn13g2 nx=1\nX8 gnd gnd gnd gnd npn13g2 nx=1\n.ends\n")
+    cells = probes.subcircuits([extracted, CELLS])
+    assert [name for name, _, _ in cells["stage"][1]] == ["X7", "X8"]
+    devices = list(probes.flatten(cells, "top", "xdut", dict(zip(cells["top"][0], "na nb nc vdd 0".split()))))
+    assert ("npn", "xdut.xdrawn.X7", {"c": "na", "b": "nb", "e": "nc"}) in devices
 
 
 def test_every_unit_is_probed_with_nothing_drawn(tmp_path):
