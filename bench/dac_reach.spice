@@ -1,0 +1,41 @@
+* dac reach: dark offset at mid code and at both end codes
+.include bench/fixture.spice
+.include bench/dut.spice
+.include cells/tia.spice
+iph 0 pdj dc 0
+* The kit's self-heating stalls a few mismatch samples' operating points at ff_hot with the
+* default options (8 of 50 with KLU, 1 without).
+.option method=gear reltol=1e-4 itl1=300
+
+.control
+op
+let offset_mid_mv = (v(outp) - v(outn)) * 1e3
+let input_mv = (v(xdut.t) - v(xdut.ref)) * 1e3
+let logic_high = v(vdd_logic)
+set high = "$&logic_high"
+let collector_mv = (v(xdut.cp) - v(xdut.cn)) * 1e3
+let shifted_mv = (v(xdut.mp) - v(xdut.mn)) * 1e3
+let filter_mv = (v(xdut.ref) - v(xdut.xconv.reff)) * 1e3
+print offset_mid_mv input_mv collector_mv shifted_mv filter_mv
+
+alter vcode5 dc = 0
+op
+let offset_code0_mv = (v(outp) - v(outn)) * 1e3
+print offset_code0_mv
+
+alter vcode0 dc = $high
+alter vcode1 dc = $high
+alter vcode2 dc = $high
+alter vcode3 dc = $high
+alter vcode4 dc = $high
+alter vcode5 dc = $high
+op
+let offset_code63_mv = (v(outp) - v(outn)) * 1e3
+
+* reach left beyond zero on the weaker side
+let reach_margin_mv = op2.offset_code0_mv
+if -offset_code63_mv < reach_margin_mv
+  let reach_margin_mv = -offset_code63_mv
+end
+print offset_code63_mv reach_margin_mv
+.endc

@@ -1,0 +1,89 @@
+* trim drift: the code found at one temperature end, read at the other
+.include bench/fixture.spice
+.include bench/dut.spice
+.include cells/tia.spice
+iph 0 pdj dc 0
+.option method=gear reltol=1e-4 itl1=300
+
+* The search reads OUTP - OUTN at the operating point, keeping a trial bit while the output is
+* still positive, in the SAR's order. The comparator is left out, so its offset is not in the figure.
+.control
+op
+let logic_high = v(vdd_logic)
+set high = "$&logic_high"
+let vbe_corner_v = v(xdut.xbias.hd1)
+print vbe_corner_v
+
+foreach first -10 100
+  if $first < 0
+    set second = 100
+  else
+    set second = -10
+  end
+
+  * search at the first end
+  option temp=$first
+  set code = 0
+  foreach bit 32 16 8 4 2 1
+    let trial = $code + $bit
+    alter vcode0 dc = $high * (floor(trial/1) - 2*floor(trial/2))
+    alter vcode1 dc = $high * (floor(trial/2) - 2*floor(trial/4))
+    alter vcode2 dc = $high * (floor(trial/4) - 2*floor(trial/8))
+    alter vcode3 dc = $high * (floor(trial/8) - 2*floor(trial/16))
+    alter vcode4 dc = $high * (floor(trial/16) - 2*floor(trial/32))
+    alter vcode5 dc = $high * floor(trial/32)
+    op
+    let trial = $code + $bit
+    if v(outp) - v(outn) > 0
+      set code = "$&trial"
+    end
+  end
+
+  * the found code at both ends
+  let found = $code
+  alter vcode0 dc = $high * (floor(found/1) - 2*floor(found/2))
+  alter vcode1 dc = $high * (floor(found/2) - 2*floor(found/4))
+  alter vcode2 dc = $high * (floor(found/4) - 2*floor(found/8))
+  alter vcode3 dc = $high * (floor(found/8) - 2*floor(found/16))
+  alter vcode4 dc = $high * (floor(found/16) - 2*floor(found/32))
+  alter vcode5 dc = $high * floor(found/32)
+  op
+  let trimmed = (v(outp) - v(outn)) * 1e3
+  let vbe_first = v(xdut.xbias.hd1)
+  set trimmed_mv = "$&trimmed"
+  set vbe_first_v = "$&vbe_first"
+  option temp=$second
+  op
+  let moved = (v(outp) - v(outn)) * 1e3
+  let vbe_second = v(xdut.xbias.hd1)
+  set moved_mv = "$&moved"
+  set vbe_second_v = "$&vbe_second"
+  if $first < 0
+    set cold_code = $code
+    set cold_trimmed_mv = $trimmed_mv
+    set cold_trim_hot_read_mv = $moved_mv
+    set vbe_cold_v = $vbe_first_v
+    set vbe_hot_v = $vbe_second_v
+  else
+    set hot_code = $code
+    set hot_trimmed_mv = $trimmed_mv
+    set hot_trim_cold_read_mv = $moved_mv
+  end
+end
+
+* figures
+let code_cold_trim = $cold_code
+let code_hot_trim = $hot_code
+let offset_cold_trim_mv = $cold_trimmed_mv
+let offset_hot_trim_mv = $hot_trimmed_mv
+let offset_cold_trim_hot_mv = $cold_trim_hot_read_mv
+let offset_hot_trim_cold_mv = $hot_trim_cold_read_mv
+let vbe_cold_v = $vbe_cold_v
+let vbe_hot_v = $vbe_hot_v
+let drift_offset_mv = abs(offset_cold_trim_hot_mv)
+if abs(offset_hot_trim_cold_mv) > drift_offset_mv
+  let drift_offset_mv = abs(offset_hot_trim_cold_mv)
+end
+print vbe_cold_v vbe_hot_v code_cold_trim code_hot_trim offset_cold_trim_mv offset_hot_trim_mv
+print offset_cold_trim_hot_mv offset_hot_trim_cold_mv drift_offset_mv
+.endc

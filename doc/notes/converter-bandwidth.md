@@ -1,6 +1,6 @@
 # Converter bandwidth and pair devices
 
-With Nx=1 units the converter reached a gain of only 1.2 where 1.9 was expected. The npn13G2 model puts 28.5 ohm of emitter resistance on an Nx=1 device (it scales as 4/Nx) and its high-injection knee at 2.25 mA, so at 1 mA a single unit has about 60 ohm of effective emitter resistance. The pair now uses two Nx=2 units a side with no external degeneration, and the units' own emitter resistance takes the place of RE.
+With Nx=1 units the converter reached a gain of only 1.2 where 1.9 was expected. The npn13G2 model puts 28.5 ohm of emitter resistance on an Nx=1 device (it scales as 4/Nx) and its high-injection knee at 2.25 mA, so at 1 mA a single unit has about 60 ohm of effective emitter resistance. The pair now uses two Nx=2 units a side with no external degeneration, and the units' own emitter resistance takes the place of RE. The pair was later redrawn as four Nx=1 units a side, each its own instance, which keeps the same emitter resistance a side (four times 28.5 ohm in parallel) and gives the kit's one-emitter cell for the layout.
 
 The first cut, with a 65 ohm load, reached 23 GHz at ss_hot. The collector node carried about 100 fF: the DAC cascode (22 fF with W=40 um), the buffer's input through the shift capacitor (21 fF), wires and the pair. We cut the load to 40 ohm, narrowed the DAC cascodes to 32 um, and set the tail to 5 mA at tt.
 

@@ -1,9 +1,7 @@
 # Converter level shift
 
-The buffer's bases need about 0.75 V less than the converter's collectors. An npn follower shifts by a full Vbe, which is 0.95 V at ss_cold, and there it left the buffer tails with about 0.16 V. We use a 1.5 kohm rppd carrying 0.45 mA from an ib mirror, bypassed by a 2 pF MIM capacitor.
+The buffer's bases need about 0.7 V less than the converter's collectors. A plain npn follower shifts by a full Vbe, which is 0.95 V at ss_cold, and there it left the buffer tails with about 0.16 V. The first cut used a 1.5 kohm rppd carrying 0.45 mA into a sink, bypassed by 2 pF. That resistor worked into the sink and the buffer's input, so it passed 0.85 of the signal at DC at tt and 0.72 at ss_hot, against 0.98 above about 60 MHz. The ac testbench read it as a 1.2 dB shelf at tt and 2.6 dB at ss_hot.
 
-The resistor works into the buffer's input resistance and the sink, about 10 kohm together, so the shift passes 0.87 of the signal at DC and 0.98 above about 60 MHz. The shelf lies far below the 197 MHz line spacing of PRBS7 at 25 Gb/s, so it does not close the eye, but DC figures (the DAC step and the untrimmed offset) see the lower gain. Long runs of equal bits will show a few percent of baseline wander. A smaller shift resistor with more sink current reduces the shelf at the cost of supply current and of sink noise.
+The shifted node now sits on a divider between the collector (1.5 kohm) and the emitter of a follower on the same collector (520 ohm), with the follower's sink on its emitter. Both ends of the divider carry the signal, so the buffer's input sees a 390 ohm source that moves with the collector and the sink takes no signal current. The shift is 0.74 of the follower's Vbe, so it shrinks when hot, where the buffer's tails need less. The 2 pF capacitor across the upper leg still carries the signal above the follower's band.
 
-Compensating the divider (a smaller capacitor matched to the buffer's input) was rejected, because the buffer's input resistance moves with beta over the corners and the smaller capacitor raises the kT/C noise of the shift.
-
-The sink's drain capacitance is hidden behind a 1 kohm resistor in series with each sink. Without it the sink loads the shifted node through the bypass capacitor at high frequency.
+The shift now passes 0.97 of the signal at DC at tt and 0.94 at ss_hot, against 0.98 at 1 GHz. The divider draws about 0.42 mA from each collector, close to the old shift current, so the collector drop is unchanged. The followers' collectors hang on the shared load node rather than on VCC. On VCC a follower saw its collector drop plus a Vbe and the signal, which came to 1.38 V at ss_cold and 2.375 V.
