@@ -3,9 +3,11 @@
 .include bench/dut.spice
 .include cells/tia.spice
 iph 0 pdj dc 0
-* The kit's self-heating stalls a few mismatch samples' operating points at ff_hot with the
-* default options (8 of 50 with KLU, 1 without).
+* Some mismatch samples stall their operating point in the headroom current's diodes, one in 50
+* at tt and at ff_hot with the default options. The tighter tolerance and a starting guess on the
+* two diodes settle them.
 .option method=gear reltol=1e-4 itl1=300
+.nodeset v(xdut.xbias.hd1)=0.8 v(xdut.xbias.hd2)=1.6
 
 .control
 op

@@ -3,7 +3,9 @@
 .include bench/dut.spice
 .include cells/tia.spice
 iph 0 pdj dc 0
+* operating-point aids, as in the dac_reach testbench
 .option method=gear reltol=1e-4 itl1=300
+.nodeset v(xdut.xbias.hd1)=0.8 v(xdut.xbias.hd2)=1.6
 
 * The search reads OUTP - OUTN at the operating point, keeping a trial bit while the output is
 * still positive, in the SAR's order. The comparator is left out, so its offset is not in the figure.
