@@ -13,7 +13,7 @@ xcfd reff gnd cap_cmim w=51.6u l=51.6u
 
 * loads
 * The shared resistor adds common-mode drop only, so the collectors sit about
-* 0.6 H below VCC while the differential load stays at 46 ohm.
+* 0.67 H below VCC while the differential load stays at 46 ohm.
 xrcm vcc top gnd rppd w=20u l=2.65u   $ 38 ohm shared, rppd for its flat temperature coefficient
 xrlp top cp gnd rppd w=10u l=1.56u   $ 46 ohm, gain against the collector pole
 xrln top cn gnd rppd w=10u l=1.56u
@@ -32,8 +32,8 @@ xq2c cn reff tail gnd npn13G2 Nx=1
 xq2d cn reff tail gnd npn13G2 Nx=1
 
 * tail, mirror of the headroom current less a fixed part
-* The fixed part taken from ih matches the DAC's mid-code share and the shift
-* sinks, so the whole load current, and with it the collector drop, stays
+* The fixed part taken from ih matches the DAC's mid-code share and the divider
+* currents, so the whole load current, and with it the collector drop, stays
 * proportional to the headroom.
 xmih ih ih gnd gnd sg13_hv_nmos w=5u l=0.5u ng=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u   $ unit, 70 uA at tt
 xmt tail ih gnd gnd sg13_hv_nmos w=405u l=0.5u ng=20 as=97p ad=97p ps=60u pd=10u   $ 81 units, 5 mA at tt
@@ -41,12 +41,10 @@ xmsub ih ib gnd gnd sg13_hv_nmos w=1.12u l=0.5u ng=1 as=0.32p ad=0.32p ps=2.8u p
 xcih ih gnd cap_cmim w=10u l=10u   $ 150 fF, quiets the tail gate
 
 * level shift, about 0.7 V
-* The shifted node sits on a divider between the collector and a follower's emitter, so both ends
-* carry the signal and the buffer's input and the sink take no signal current from the divider.
-* A plain resistor into a sink lost 0.85 of the signal at DC at tt and 0.72 at ss_hot. The shift is
-* 0.74 of the follower's Vbe, so it shrinks when hot, where the buffer's tails need less.
-* The followers' collectors hang on the shared load node, which keeps their Vce a load drop below
-* what VCC would give. Their current is fixed by the sinks, so the node carries no signal from them.
+* The shifted node sits on a divider from the collector to a follower's emitter. Both ends carry
+* the signal, so the shift passes DC, where a resistor into a sink kept only 0.72 of it at ss_hot.
+* The followers' collectors sit on the shared load node, a load drop below VCC, to keep their Vce
+* under 1.5 V. Their current is fixed by the sinks, so that node carries no signal from them.
 xqfp top cp ep gnd npn13G2 Nx=1   $ follower, about 0.38 mA
 xqfn top cn en gnd npn13G2 Nx=1
 xrsp cp outp gnd rppd w=2u l=11.4u   $ 1.5 k, upper leg
