@@ -252,6 +252,22 @@ repeat 7
   if probe > $lv
     set lv = "$&probe"
   end
+  let probe = vecmax(abs(v(xcmp.x1) - v(xcmp.vlatch)))
+  if probe > $lv
+    set lv = "$&probe"
+  end
+  let probe = vecmax(abs(v(xcmp.clk) - v(xcmp.x1)))
+  if probe > $lv
+    set lv = "$&probe"
+  end
+  let probe = vecmax(abs(v(xcmp.x2) - v(xcmp.vlatch)))
+  if probe > $lv
+    set lv = "$&probe"
+  end
+  let probe = vecmax(abs(v(xcmp.clk) - v(xcmp.x2)))
+  if probe > $lv
+    set lv = "$&probe"
+  end
   let probe = vecmax(abs(v(xcmp.o1) - v(xcmp.o2)))
   if probe > $lv
     set lv = "$&probe"

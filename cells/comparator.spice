@@ -190,6 +190,12 @@ xmp1 o1 o2 vlatch vlatch sg13_lv_pmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps
 xmp2 o2 o1 vlatch vlatch sg13_lv_pmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06            ; matches xmp1
 xmr1 o1 clk vlatch vlatch sg13_lv_pmos w=0.3u l=0.13u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06         ; precharge in under 1 ns, small Cgd
 xmr2 o2 clk vlatch vlatch sg13_lv_pmos w=0.3u l=0.13u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06         ; matches xmr1
+* The source nodes need their own precharge. Left to charge through xmn1 and
+* xmn2, they reached only 0.51 V of a 0.98 V rail at ss, 100 C and 1.08 V, so
+* the cross-coupled pair conducted from the start of each decision and its
+* mismatch was hardly divided by the input pair's gain.
+xmr3 x1 clk vlatch vlatch sg13_lv_pmos w=0.3u l=0.13u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06         ; x1 to the rail in under 1 ns
+xmr4 x2 clk vlatch vlatch sg13_lv_pmos w=0.3u l=0.13u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06         ; matches xmr3
 xcw_tail tail gnd cparasitic c=2f
 xcw_x1 x1 gnd cparasitic c=2f
 xcw_x2 x2 gnd cparasitic c=2f
