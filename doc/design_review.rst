@@ -91,15 +91,97 @@ covers the case; whether it passes today is in the README's results table and in
      - The stab bench breaks the replica's loop too and reports the smaller margin. The replica's
        margin is 81.2 to 83.6 degrees at the operating point (stab testbench on the schematic). During the supply ramp, however, both
        loops rang (the replica near 48 GHz) while the cascode base lagged, so the cascode diodes
-       now take their current from I_H, which exists as soon as VCC does.
+       are now fed from VCC through a resistor, and the base follows the supply as it ramps.
      - ``loop_stability`` (``pm_deg`` is the smaller of ``pm_main_deg`` and ``pm_replica_deg``);
-       the supply ramps of the system and ramp testbenches.
+       ``startup_ringing``.
    * - C2
      - lv devices were held to 1.32 V only with both supplies up, while VCC can reach 2.625 V before
        VDD_LOGIC or the bias currents exist.
      - medium
      - The ramp bench runs VCC first and VDD_LOGIC first, with IREF late, and watches every sg13_lv
-       device and every npn13G2 of the IP. The latch inputs stay below VDD_LOGIC, but the DAC's
-       switch gate lines are kicked a few millivolts above it, and with VCC up before IREF the
-       cascode Q2 sees up to 1.88 V. Neither is fixed yet, and both rows are pending.
+       device and every npn13G2 of the IP. See R18 for what it found and what was done.
      - ``lv_terminals_ramp`` and ``collector_emitter_ramp`` at ff_cold and ff_hot.
+
+Review of the first cut
+-----------------------
+
+The first cut was then read as netlists and testbenches, with short simulations where a claim
+needed one, and its CI run was read for time. These cases came from that reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
+     - The converter's signal device reached Vce 1.518 V at code 000000 (ff_hot, 2.625 V,
+       0.5 mApp), because the stress bench ran at mid code only.
+     - high
+     - The converter was re-levelled (38 ohm shared load, follower-driven level shift). The stress
+       bench runs codes 100000, 000000 and 111111 in every run and judges the worst.
+     - ``collector_emitter``, ``collector_emitter_low_supply`` and ``lv_terminals`` at all three
+       codes.
+   * - R14
+     - A trim made at ss_cold did not hold at 100 C (5 of 10 samples over 8 mV), mostly from the
+       reference side's base current through the 800 ohm filter resistor.
+     - medium-high
+     - The filter is 100 ohm with 16 pF. The DAC's full scale now follows the offset over
+       temperature (see ``doc/notes``).
+     - ``trim_temperature_drift`` (trim at one end, read at the other, both ways, 10 samples at
+       ss_cold and ff_cold).
+   * - R15
+     - Both feedback loops were closed by the testbenches, so the delivered top cell had RF open.
+     - medium
+     - The loops are closed inside ``tia`` through zero-valued sources that the stab testbench
+       drives by ``alter``.
+     - Every testbench instantiates ``tia`` without joins; ``loop_stability``.
+   * - R16
+     - The buffer cascodes ran past the high-injection knee at ff_hot (7.5 mA, ikf 6.75 mA).
+     - low
+     - Four emitters a cascode (knee 9 mA).
+     - Stress testbench collector currents at every corner.
+   * - R17
+     - CI took 50 minutes and 280 CPU-minutes on 8 cores.
+     - high
+     - Step ceilings fitted to each transient, XSPICE's trtol cut undone, start-up ringing ended,
+       the comparator threshold found by a binary search, the swapped-comparator fault aimed at a
+       nominal trim row.
+     - The README's CI table.
+   * - R18
+     - The input stage rang near 48 GHz while VCC ramped; Q2 saw 1.88 V during power-up with IREF
+       late; the comparator's third preamplifier stage saturated; lv gates held at the 1.32 V rail
+       were kicked above it.
+     - medium
+     - Cascode base fed from VCC through a resistor; a comparator of four low-swing stages with its
+       latch on a rail below VDD_LOGIC; the boundary buffers between rails 20 mV inside the logic
+       supply and the DAC gate lines pulled off both rails.
+     - ``startup_ringing``, ``collector_emitter_ramp``, ``comparator_vbc``,
+       ``lv_terminals``, ``lv_terminals_ramp``, ``lv_terminals_strobing``.
+   * - R19
+     - Two testbenches were run by nothing.
+     - low
+     - Both removed; the ramp and trim testbenches cover what they did on the whole IP.
+     - The configuration.
+   * - R20
+     - The bandwidth was read at the last -3 dB crossing.
+     - low
+     - The first falling crossing above 1 GHz.
+     - ``bandwidth`` (ac testbench).
+   * - R21
+     - Below 50 MHz the transimpedance sagged in AC (2.85 dB at tt, 4.3 dB at ss_hot), and AC and
+       transient disagreed.
+     - medium-high
+     - The level shift passes DC. The disagreement is ngspice's AC treatment of the kit's
+       self-heating network, so the ac testbench holds the thermal nodes in its sweep and also
+       takes the DC slope.
+     - ``lowfreq_flatness`` (every corner) and ``lowfreq_droop`` (transient at ss_hot).
+   * - R22
+     - The DAC's reach did not cover the untrimmed offset at ff_hot for about one sample in a
+       hundred.
+     - medium-high
+     - The systematic offset is centred, and the replica's mismatch is cut at its source.
+     - ``dac_reach`` over 50 samples at every corner.
