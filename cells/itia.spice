@@ -1,9 +1,9 @@
-* itia: shunt-feedback input stage and its 1/4-scale DC replica
+* itia: shunt-feedback input stage and its full-scale DC replica
 
 .subckt itia in t ref lt f fb fr fbr vcc gnd ih ib vcas
 
 * cascode half of the gain stage
-* Every device on IN is a unit of Nx=1 at about 0.5 mA, so that the replica can hold one unit of each.
+* Every device on IN is a unit of Nx=1 at about 0.5 mA.
 * Twelve units rather than sixteen run at a higher density for less capacitance on IN.
 xq1a c1 in gnd gnd npn13G2 Nx=1
 xq1b c1 in gnd gnd npn13G2 Nx=1
@@ -63,19 +63,48 @@ xrfb fb in gnd rppd w=0.5u l=2u
 xrfc fb in gnd rppd w=0.5u l=2u
 xrfd fb in gnd rppd w=0.5u l=2u
 
-* replica, one unit for every four
-xr1 c1r inr gnd gnd npn13G2 Nx=1
-xr2 ref vcas c1r gnd npn13G2 Nx=1
-xr3 tapr inr gnd gnd npn13G2 Nx=1   $ stands for Q3 and Q4 together
-xr5 fr inr gnd gnd npn13G2 Nx=1
-xr6 c6r ref fr gnd npn13G2 Nx=1
-xrlr vcc ltr gnd rsil w=8u l=3.1u   $ 3.8 ohm, 4x the inductor's series R
-xrl1r ltr ref gnd rppd w=1u l=2.4u
-xrl2r ref tapr gnd rppd w=1u l=3.12u
-xmtapr tapr ib gnd gnd sg13_hv_nmos w=6u l=0.5u ng=1 as=2.1p ad=2.1p ps=12.7u pd=12.7u   $ 1.5x ib
-xrc6r vcc c6r gnd rppd w=1u l=2.93u
-xmfr fr ih gnd gnd sg13_hv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u   $ 1.25x ih
-xrfr fbr inr gnd rppd w=0.5u l=2u
+* replica, a full copy of the stage without the tap bypass
+* Each replica device is four separate units like its counterpart, so that it averages four
+* mismatch draws. With one unit for every four, its Vbe spread set most of the untrimmed offset.
+xr1a c1r inr gnd gnd npn13G2 Nx=1   $ four units as Q1
+xr1b c1r inr gnd gnd npn13G2 Nx=1
+xr1c c1r inr gnd gnd npn13G2 Nx=1
+xr1d c1r inr gnd gnd npn13G2 Nx=1
+xr2a ref vcas c1r gnd npn13G2 Nx=1   $ four units as Q2
+xr2b ref vcas c1r gnd npn13G2 Nx=1
+xr2c ref vcas c1r gnd npn13G2 Nx=1
+xr2d ref vcas c1r gnd npn13G2 Nx=1
+xr3a tapr inr gnd gnd npn13G2 Nx=1   $ stand for Q3 and Q4 together
+xr3b tapr inr gnd gnd npn13G2 Nx=1
+xr3c tapr inr gnd gnd npn13G2 Nx=1
+xr3d tapr inr gnd gnd npn13G2 Nx=1
+xr5a fr inr gnd gnd npn13G2 Nx=1   $ four units as Q5
+xr5b fr inr gnd gnd npn13G2 Nx=1
+xr5c fr inr gnd gnd npn13G2 Nx=1
+xr5d fr inr gnd gnd npn13G2 Nx=1
+xr6a c6r ref fr gnd npn13G2 Nx=1   $ four units as Q6
+xr6b c6r ref fr gnd npn13G2 Nx=1
+xr6c c6r ref fr gnd npn13G2 Nx=1
+xr6d c6r ref fr gnd npn13G2 Nx=1
+xrlr vcc ltr gnd rsil w=32u l=3.1u   $ 0.96 ohm, the inductor's series R
+xrl1ra ltr ref gnd rppd w=1u l=2.4u   $ four bars as RL1
+xrl1rb ltr ref gnd rppd w=1u l=2.4u
+xrl1rc ltr ref gnd rppd w=1u l=2.4u
+xrl1rd ltr ref gnd rppd w=1u l=2.4u
+xrl2ra ref tapr gnd rppd w=1u l=3.12u   $ four bars as RL2
+xrl2rb ref tapr gnd rppd w=1u l=3.12u
+xrl2rc ref tapr gnd rppd w=1u l=3.12u
+xrl2rd ref tapr gnd rppd w=1u l=3.12u
+xmtapr tapr ib gnd gnd sg13_hv_nmos w=24u l=0.5u ng=4 as=6.7p ad=5.0p ps=33u pd=25u   $ 6x ib as the tap sink
+xrc6ra vcc c6r gnd rppd w=1u l=2.93u   $ four bars as RC6
+xrc6rb vcc c6r gnd rppd w=1u l=2.93u
+xrc6rc vcc c6r gnd rppd w=1u l=2.93u
+xrc6rd vcc c6r gnd rppd w=1u l=2.93u
+xmfr fr ih gnd gnd sg13_hv_nmos w=20u l=0.5u ng=4 as=5.6p ad=4.2p ps=28u pd=21u   $ 5x ih as the F sink
+xrfra fbr inr gnd rppd w=0.5u l=2u   $ four bars as RF
+xrfrb fbr inr gnd rppd w=0.5u l=2u
+xrfrc fbr inr gnd rppd w=0.5u l=2u
+xrfrd fbr inr gnd rppd w=0.5u l=2u
 
 * headroom current input
 xmh ih ih gnd gnd sg13_hv_nmos w=4u l=0.5u ng=1 as=1.4p ad=1.4p ps=8.7u pd=8.7u
