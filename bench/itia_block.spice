@@ -60,11 +60,10 @@ let vbc[7] = v(xitia.inr) - v(xitia.tapr)
 let vce_max_v = vecmax(vce)
 let vbc_max_v = vecmax(vbc)
 
-* supply current: bench total, the block through VCC and its inductor, and the replica
+* supply current: bench total, and the block through VCC and its inductor
 let i_vcc_ma = -i(vcc)*1e3
 let i_itia_ma = (l.xlitia.lcoil#branch + i(vitia))*1e3
-let i_replica_ma = (@q.xitia.xr2.qnpn13g2[ic] + @q.xitia.xr3.qnpn13g2[ic] + @q.xitia.xr6.qnpn13g2[ic])*1e3
-print t_v ref_v tap_drop_v headroom_v vce_max_v vbc_max_v i_vcc_ma i_itia_ma i_replica_ma
+print t_v ref_v tap_drop_v headroom_v vce_max_v vbc_max_v i_vcc_ma i_itia_ma
 
 ac dec 100 1e8 2e11
 let zt = abs(v(t))

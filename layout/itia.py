@@ -107,8 +107,12 @@ def dummy_tie(x, y):
 
 
 # input row
-# IN devices mirrored about the replica in the middle. Every unit's emitter goes down to ground.
-ROW1 = ["dummy", "q5", "q1", "q5", "q1", "q3", "q4", "r1", "r3", "r5", "q4", "q3", "q1", "q5", "q1", "q5", "dummy"]
+# The stage's units sit in the middle, so that IN and the tap stay short, and the replica's units
+# are split between both ends, mirrored, so that both sets share one centroid. Every unit's
+# emitter goes down to ground.
+STAGE_ROW1 = ["q5", "q1", "q5", "q1", "q3", "q4", "q4", "q3", "q1", "q5", "q1", "q5"]
+REPLICA_ROW1 = ["r5", "r1", "r3", "r5", "r1", "r3"]
+ROW1 = ["dummy"] + REPLICA_ROW1 + STAGE_ROW1 + REPLICA_ROW1[::-1] + ["dummy"]
 ROW1_NETS = {  # collector, base
     "q1": ("c1", "in"), "q3": ("tap", "in"), "q4": ("tap", "in"), "q5": ("f", "in"),
     "r1": ("c1r", "inr"), "r3": ("tapr", "inr"), "r5": ("fr", "inr"),
@@ -131,7 +135,8 @@ for index, kind in enumerate(ROW1):
 # second row: cascodes and followers
 # The followers are turned half a turn, so that every net on T (Q2 collectors, Q6 bases) sits
 # above the row and T stays in one short track.
-ROW2 = ["dummy", "q6", "q2", "q6", "q2", "r2", "r6", "q2", "q6", "q2", "q6", "dummy"]
+REPLICA_ROW2 = ["r6", "r2", "r6", "r2"]
+ROW2 = ["dummy"] + REPLICA_ROW2 + ["q6", "q2", "q6", "q2", "q2", "q6", "q2", "q6"] + REPLICA_ROW2[::-1] + ["dummy"]
 ROW2_NETS = {  # net above the row, net below the row, emitter; turned
     "q2": ("t", "vcas", "c1", False), "r2": ("ref", "vcas", "c1r", False),
     "q6": ("t", "c6", "f", True), "r6": ("ref", "c6r", "fr", True),
@@ -151,15 +156,18 @@ for index, kind in enumerate(ROW2):
     vline(M3, x + 0.5, tap("upper", emitter, x + 0.5, 2), ROW2_Y, 0.4)
 
 # load resistor row
-# Every load is four bars of its replica's width, mirrored about the replica bars in the middle.
+# The stage's loads in the middle, the replica's at both ends, as in the npn rows.
 LOADS = {  # width, length, bottom net, top net
     "rl1": (1.0, 2.4, "t", "lt"), "rl2": (1.0, 3.12, "t", "tap"), "rc6": (1.0, 2.93, "c6", "vcc"),
     "rl1r": (1.0, 2.4, "ref", "ltr"), "rl2r": (1.0, 3.12, "ref", "tapr"), "rc6r": (1.0, 2.93, "c6r", "vcc"),
     "dummy": (1.0, 2.4, "gnd", "gnd"),
 }
-LOAD_ROW = ["dummy", "rl1", "rl2", "rc6", "rl1", "rl2", "rc6", "rl1r", "rl2r", "rc6r",
-            "rc6", "rl2", "rl1", "rc6", "rl2", "rl1", "dummy"]
+STAGE_LOADS = ["rl1", "rl2", "rc6", "rl1", "rl2", "rc6"]
+REPLICA_LOADS = ["rl1r", "rl2r", "rc6r", "rl1r", "rl2r", "rc6r"]
+LOAD_ROW = (["dummy"] + REPLICA_LOADS + STAGE_LOADS + STAGE_LOADS[::-1] + REPLICA_LOADS[::-1] + ["dummy"])
 RESISTOR_PITCH = 2.4
+# The strap from T to the bypass's top plate comes down between two load bars.
+TAP_BYPASS_LEFT = CENTER - 10.0 - RESISTOR_PITCH / 2
 
 for index, kind in enumerate(LOAD_ROW):
     width, length, bottom_net, top_net = LOADS[kind]
@@ -174,19 +182,26 @@ for index, kind in enumerate(LOAD_ROW):
         vline(M1, x, top_terminal, tap("x", top_net, x, 0), 0.3)
 
 # replica supply resistor, above channel x and left of the tap bypass
-rlr_x, rlr_bottom = CENTER - 34.0, last_track("x") + 2.4
-place(pcell("rsil", w="8u", l="3.1u"), rlr_x, rlr_bottom)
-vline(M1, rlr_x + 1.0, tap("x", "ltr", rlr_x + 1.0, 0), rlr_bottom - 0.2, 0.3)
-via(rlr_x + 7.0, rlr_bottom + 3.3, 0, 2)
-vline(M3, rlr_x + 7.0, tap("x", "vcc", rlr_x + 7.0, 2), rlr_bottom + 3.3, 0.4)
+# It carries the stage's whole current, so each terminal gets three feeds.
+RLR_WIDTH = 32.0
+rlr_x, rlr_bottom = TAP_BYPASS_LEFT - 3.0 - RLR_WIDTH, last_track("x") + 2.4
+place(pcell("rsil", w=f"{RLR_WIDTH:g}u", l="3.1u"), rlr_x, rlr_bottom)
+for offset in (1.0, 7.0, 13.0):
+    vline(M1, rlr_x + offset, tap("x", "ltr", rlr_x + offset, 0), rlr_bottom - 0.2, 0.3)
+for offset in (7.0, 19.0, 31.0):
+    via(rlr_x + offset, rlr_bottom + 3.3, 0, 2)
+    vline(M3, rlr_x + offset, tap("x", "vcc", rlr_x + offset, 2), rlr_bottom + 3.3, 0.4)
 
 # feedback resistors, below the IN devices
 FEEDBACK = {"rf": (0.5, 2.0, "in", "fb"), "rfr": (0.5, 2.0, "inr", "fbr"), "dummy": (0.5, 2.0, "gnd", "gnd")}
-FEEDBACK_ROW = ["dummy", "rf", "rf", "rfr", "rf", "rf", "dummy"]
-FEEDBACK_PITCH = 2.2  # keeps the RF via stacks on IN clear of the emitter stubs crossing it
+FEEDBACK_ROW = ["dummy", "rfr", "rfr", "rf", "rf", "rf", "rf", "rfr", "rfr", "dummy"]
+# The row is centred on an emitter stub of the input row, and its 2.2 um pitch keeps the RF via
+# stacks on IN at least 1.1 um from every emitter stub crossing IN.
+FEEDBACK_PITCH = 2.2
+FEEDBACK_CENTER = CENTER + PITCH / 2 + 0.5
 for index, kind in enumerate(FEEDBACK_ROW):
     width, length, top_net, bottom_net = FEEDBACK[kind]
-    x = CENTER + (index - (len(FEEDBACK_ROW) - 1) / 2) * FEEDBACK_PITCH
+    x = FEEDBACK_CENTER + (index - (len(FEEDBACK_ROW) - 1) / 2) * FEEDBACK_PITCH
     place(pcell("rppd", w=f"{width:g}u", l=f"{length:g}u"), x - width / 2, FEEDBACK_TOP - length)
     top_terminal, bottom_terminal = FEEDBACK_TOP + 0.28, FEEDBACK_TOP - length - 0.28
     vline(M1, x, tap("z", bottom_net, x, 0), bottom_terminal, 0.3)
@@ -196,48 +211,50 @@ for index, kind in enumerate(FEEDBACK_ROW):
         via(x, top_terminal, 0, 3)
         vline(M4, x, top_terminal, tap("a", top_net, x, 3), 0.4)
 
-# current sinks and diodes, left of the feedback resistors, the tap and F sinks nearest the middle
+# current sinks and diodes beside the feedback resistors, the stage's on the left and the
+# replica's on the right, each tap sink nearest the middle
 # Drains go up to channel a on Metal4; gates and sources go down to channel z.
-SINKS = [  # width, fingers, drain, gate
-    (6, 1, "tapr", "ib"), (4, 1, "ib", "ib"), (4, 1, "ih", "ih"),
-    (5, 1, "fr", "ih"), (20, 4, "f", "ih"), (24, 4, "tap", "ib"),
+STAGE_SINKS_X = CENTER - 30.0
+SINK_GROUPS = [  # first x, then width, fingers, drain, gate of each
+    (STAGE_SINKS_X, [(4, 1, "ib", "ib"), (4, 1, "ih", "ih"), (20, 4, "f", "ih"), (24, 4, "tap", "ib")]),
+    (FEEDBACK_CENTER + 12.5, [(24, 4, "tapr", "ib"), (20, 4, "fr", "ih")]),
 ]
-x = CENTER - 44.0
-for width, fingers, drain, gate in SINKS:
-    height = width / fingers
-    bottom = MOS_TOP - height
-    place(pcell("nmosHV", w=f"{width:g}u", l="0.5u", ng=str(fingers)), x, bottom)
-    strips = [x + 0.15 + 0.88 * k for k in range(fingers + 1)]
-    gates_right = x + 0.34 + 0.88 * (fingers - 1) + 0.5
-    box(POLY, x + 0.34, bottom - 0.6, gates_right, bottom - 0.1)
-    for k in range(fingers):
-        gate_x = x + 0.59 + 0.88 * k
-        box(CONT, gate_x - 0.08, bottom - 0.43, gate_x + 0.08, bottom - 0.27)
-    box(M1, x + 0.34, bottom - 0.5, gates_right, bottom - 0.2)
-    vline(M1, x + 0.59, tap("z", gate, x + 0.59, 0), bottom - 0.3, 0.3)
+for x, group in SINK_GROUPS:
+    for width, fingers, drain, gate in group:
+        height = width / fingers
+        bottom = MOS_TOP - height
+        place(pcell("nmosHV", w=f"{width:g}u", l="0.5u", ng=str(fingers)), x, bottom)
+        strips = [x + 0.15 + 0.88 * k for k in range(fingers + 1)]
+        gates_right = x + 0.34 + 0.88 * (fingers - 1) + 0.5
+        box(POLY, x + 0.34, bottom - 0.6, gates_right, bottom - 0.1)
+        for k in range(fingers):
+            gate_x = x + 0.59 + 0.88 * k
+            box(CONT, gate_x - 0.08, bottom - 0.43, gate_x + 0.08, bottom - 0.27)
+        box(M1, x + 0.34, bottom - 0.5, gates_right, bottom - 0.2)
+        vline(M1, x + 0.59, tap("z", gate, x + 0.59, 0), bottom - 0.3, 0.3)
 
-    source_y, drain_y = bottom + 0.4, MOS_TOP - 0.4
-    for k, strip in enumerate(strips):
-        via(strip, source_y if k % 2 == 0 else drain_y, 0, 1)
-    hline(M2, strips[0] - 0.2, strips[-1 if fingers % 2 == 0 else -2] + 0.2, source_y, 0.4)
-    hline(M2, strips[1] - 0.2, strips[-1 if fingers % 2 == 1 else -2] + 0.2, drain_y, 0.4)
-    via(strips[0], source_y, 1, 2)
-    vline(M3, strips[0], tap("z", "gnd", strips[0], 2), source_y, 0.4)
-    if drain == gate:
-        via(strips[1], drain_y, 1, 2)
-        vline(M3, strips[1], tap("z", drain, strips[1], 2), drain_y, 0.4)
-    else:
-        via(strips[1], drain_y, 1, 3)
-        vline(M4, strips[1], drain_y, tap("a", drain, strips[1], 3), 0.4)
-    x += 0.88 * fingers + 0.3 + 3.0
+        source_y, drain_y = bottom + 0.4, MOS_TOP - 0.4
+        for k, strip in enumerate(strips):
+            via(strip, source_y if k % 2 == 0 else drain_y, 0, 1)
+        hline(M2, strips[0] - 0.2, strips[-1 if fingers % 2 == 0 else -2] + 0.2, source_y, 0.4)
+        hline(M2, strips[1] - 0.2, strips[-1 if fingers % 2 == 1 else -2] + 0.2, drain_y, 0.4)
+        via(strips[0], source_y, 1, 2)
+        vline(M3, strips[0], tap("z", "gnd", strips[0], 2), source_y, 0.4)
+        if drain == gate:
+            via(strips[1], drain_y, 1, 2)
+            vline(M3, strips[1], tap("z", drain, strips[1], 2), drain_y, 0.4)
+        else:
+            via(strips[1], drain_y, 1, 3)
+            vline(M4, strips[1], drain_y, tap("a", drain, strips[1], 3), 0.4)
+        x += 0.88 * fingers + 0.3 + 3.0
 
 # MIM capacitors, top plate first as in the schematic
 # The tap bypass sits above channel x, its top plate strapped down across the load row to T in
 # channel w. The bias capacitors sit below channel z.
 CAPACITORS = [  # left, bottom, side, top net and channel, bottom net and channel
-    (CENTER - 10.0, last_track("x") + 2.0, 20.0, ("t", "w"), ("tap", "x")),
-    (CENTER - 44.0, last_track("z") - 12.2, 10.0, ("ih", "z"), ("gnd", "z")),
-    (CENTER - 30.0, last_track("z") - 12.2, 10.0, ("ib", "z"), ("gnd", "z")),
+    (TAP_BYPASS_LEFT, last_track("x") + 2.0, 20.0, ("t", "w"), ("tap", "x")),
+    (STAGE_SINKS_X - 11.0, last_track("z") - 12.2, 10.0, ("ih", "z"), ("gnd", "z")),
+    (STAGE_SINKS_X + 3.0, last_track("z") - 12.2, 10.0, ("ib", "z"), ("gnd", "z")),
 ]
 for left, bottom, side, (top_net, top_channel), (bottom_net, bottom_channel) in CAPACITORS:
     capacitor = pcell("cmim", w=f"{side:g}u", l=f"{side:g}u")
@@ -262,19 +279,20 @@ for left, bottom, side, (top_net, top_channel), (bottom_net, bottom_channel) in 
 # links between channels on Metal4
 # Those across the input row keep 0.8 um off the second row's cell centres, where its
 # emitter stubs come down on Metal3.
+# Those through the load row and channel w run midway between two load bars.
 LINKS = [  # net, lower channel, upper channel, x
-    ("tapr", "a", "upper", 0.5 * PITCH - 0.8), ("fr", "a", "upper", 2.5 * PITCH - 0.8),
-    ("f", "a", "upper", 4.5 * PITCH - 0.8), ("tap", "a", "upper", 5.5 * PITCH - 0.8),
-    ("tap", "upper", "x", CENTER - 4 * PITCH), ("c6", "upper", "w", CENTER - 5 * PITCH),
-    ("c6r", "upper", "w", CENTER + 5 * PITCH), ("tapr", "upper", "x", CENTER + 4 * PITCH),
+    ("f", "a", "upper", 10 * PITCH - 0.8), ("tap", "a", "upper", 11 * PITCH - 0.8),
+    ("tapr", "a", "upper", 18 * PITCH - 0.8), ("fr", "a", "upper", 19 * PITCH - 0.8),
+    ("tap", "upper", "x", CENTER - 2 * RESISTOR_PITCH), ("c6", "upper", "w", CENTER - 7 * RESISTOR_PITCH),
+    ("tapr", "upper", "x", CENTER + 9 * RESISTOR_PITCH), ("c6r", "upper", "w", CENTER + 10 * RESISTOR_PITCH),
     ("gnd", "a", "w", -5.0), ("gnd", "z", "a", -6.5),
 ]
 for net, low, high, x in LINKS:
     vline(M4, x, tap(low, net, x, 3), tap(high, net, x, 3), 0.6)
 
 # substrate taps under the ground tracks
-for channel, x in [("a", -2.0), ("a", 16 * PITCH + 2.0), ("w", CENTER - 42.0), ("w", CENTER + 42.0),
-                   ("z", CENTER - 46.0), ("z", CENTER + 12.0)]:
+for channel, x in [("a", -2.0), ("a", (len(ROW1) - 1) * PITCH + 2.0), ("w", CENTER - 42.0),
+                   ("w", CENTER + 42.0), ("z", STAGE_SINKS_X - 2.0), ("z", FEEDBACK_CENTER + 28.0)]:
     y = track_y(channel, "gnd")
     place(pcell("ptap1", w="1u", l="1u"), x - 0.5, y - 0.5)
     via(x, y, 0, 1)
