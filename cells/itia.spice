@@ -23,7 +23,7 @@ xq4a tap in gnd gnd npn13G2 Nx=1
 xq4b tap in gnd gnd npn13G2 Nx=1
 
 * shared load
-* Each load is four bars of the replica's width, so that main and replica share one
+* Each load is four bars, as is each of the replica's, so that stage and replica share one
 * common-centroid resistor row.
 xrl1a lt t gnd rppd w=1u l=2.4u   $ 165 ohm for four, sets the gain current to H/RL1
 xrl1b lt t gnd rppd w=1u l=2.4u

@@ -17,3 +17,5 @@ Regressing the samples against the input stage's own difference T - REF shows wh
 The replica's single-instance devices and narrow resistors dominate, so the sigma must be cut there. Doubling the DAC's full scale would move each converter collector by about 110 mV from mid code, which would leave Vce at 1.47 V at ff_hot and 2.625 V and forward Vbc at -0.03 V at ss_cold and 2.375 V, so we did not do it.
 
 With the default options some samples at ff_hot stalled their first operating point (one of 50 with the default solver, eight with KLU). The testbench runs with reltol=1e-4, which settles all 50.
+
+The replica is now full scale, which cuts the T - REF sigma at ff_hot to 5.2 mV and the untrimmed sigma to 18.0 mV, and the row is met at every corner (see the note on replica mismatch and the DAC's reach).

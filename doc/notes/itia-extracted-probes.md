@@ -4,8 +4,8 @@ With the input stage simulated from its extracted layout, the stress testbench s
 (`signoff sim signoff/tia.toml stress --corner tt`) with "no such device or model name
 q.xdut.xitia.xq1a.qnpn13g2" and 19 more, one for every unit of Q1 to Q6. The extracted netlist
 keeps an npn13G2's schematic name only where the device is alone on its nets, and the units of
-each of these devices share all three nets. The replica devices (xr1 to xr6) keep their names,
-and every node that the probes read keeps its schematic name.
+each of these devices share all three nets. The same holds for the replica's units now that the
+replica is full scale, while every node that the probes read keeps its schematic name.
 
 The generated current probes (bench/probes_currents.spice) must therefore leave out, or sum
 through another quantity, the units that share their nets in a drawn block. The itia block
