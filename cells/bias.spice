@@ -10,7 +10,6 @@ xmp0 pref pref vcc vcc sg13_hv_pmos w=40u l=1u ng=4 as=6.8e-12 ad=6.8e-12 ps=43u
 xmp1 ib_itia pref vcc vcc sg13_hv_pmos w=40u l=1u ng=4 as=6.8e-12 ad=6.8e-12 ps=43u pd=43u
 xmp2 ib_conv pref vcc vcc sg13_hv_pmos w=40u l=1u ng=4 as=6.8e-12 ad=6.8e-12 ps=43u pd=43u
 xmp3 ib_buf pref vcc vcc sg13_hv_pmos w=40u l=1u ng=4 as=6.8e-12 ad=6.8e-12 ps=43u pd=43u
-xmp4 ib_dac pref vcc vcc sg13_hv_pmos w=40u l=1u ng=4 as=6.8e-12 ad=6.8e-12 ps=43u pd=43u
 xmp5 ib_cmp pref vcc vcc sg13_hv_pmos w=40u l=1u ng=4 as=6.8e-12 ad=6.8e-12 ps=43u pd=43u
 
 * headroom current I_H = (VCC - 2 Vbe)/R_H
@@ -22,6 +21,29 @@ xrd phd hc gnd rppd w=1u l=15u b=0    $ 4 kohm keeps Vce(qc) under 1.4 V at ff
 xmph phd phd vcc vcc sg13_hv_pmos w=40u l=1u ng=4 as=6.8e-12 ad=6.8e-12 ps=43u pd=43u
 xmh1 ih_itia phd vcc vcc sg13_hv_pmos w=40u l=1u ng=4 as=6.8e-12 ad=6.8e-12 ps=43u pd=43u
 xmh2 ih_conv phd vcc vcc sg13_hv_pmos w=40u l=1u ng=4 as=6.8e-12 ad=6.8e-12 ps=43u pd=43u
+xmh3 pa phd vcc vcc sg13_hv_pmos w=40u l=1u ng=4 as=6.8e-12 ad=6.8e-12 ps=43u pd=43u   $ feeds the delta Vbe stage below
+
+* DAC full scale, delta Vbe over R
+* The untrimmed offset comes mostly from Vbe mismatch and grows about 1.45 times from -10 to
+* 100 C, so the DAC's current must grow with it or a trim made at one end fails at the other.
+* A delta Vbe over R stage fed from I_H gives about 1.36, and taking a fixed 20 uA off 1.17
+* times that current steepens it to 1.46 to 1.52 while it stays 100 uA at tt. No loop is
+* closed, so the stage needs no start-up.
+xqpa0 pa pa gnd gnd npn13G2 Nx=1   $ two units at I_H/2 each, the dense side
+xqpa1 pa pa gnd gnd npn13G2 Nx=1
+xqpb0 pc pa pe gnd npn13G2 Nx=1    $ eight units at 3 uA each, 16 times sparser
+xqpb1 pc pa pe gnd npn13G2 Nx=1
+xqpb2 pc pa pe gnd npn13G2 Nx=1
+xqpb3 pc pa pe gnd npn13G2 Nx=1
+xqpb4 pc pa pe gnd npn13G2 Nx=1
+xqpb5 pc pa pe gnd npn13G2 Nx=1
+xqpb6 pc pa pe gnd npn13G2 Nx=1
+xqpb7 pc pa pe gnd npn13G2 Nx=1
+xrpe pe gnd gnd rppd w=2u l=22u b=0   $ 2.9 kohm, 72 mV of delta Vbe gives 25 uA at tt
+xrpc pp pc gnd rppd w=1u l=50u b=0   $ 13 kohm keeps Vce of the sparse side under 1.3 V at ff
+xmpp pp pp vcc vcc sg13_hv_pmos w=10u l=1u ng=1 as=1.7e-12 ad=1.7e-12 ps=10.8u pd=10.8u   $ diode at the other mirrors' density
+xmpd ib_dac pp vcc vcc sg13_hv_pmos w=48u l=1u ng=4 as=8.2e-12 ad=8.2e-12 ps=52u pd=52u   $ 4.8 times, 120 uA at tt
+xmns ib_dac iref gnd gnd sg13_hv_nmos w=2u l=1u ng=1 as=0.34e-12 ad=0.34e-12 ps=4.9u pd=4.9u   $ 0.2 of IREF taken off, 100 uA left at tt
 
 * cascode base of the input stage, two diodes and 20 mV above them
 * A resistor from VCC feeds the diodes, so their current follows the headroom as I_H does, and
@@ -34,8 +56,9 @@ xd2 d2 d2 gnd gnd npn13G2 Nx=4
 xccas vcas gnd cap_cmim w=20u l=20u   $ 600 fF
 
 * wire loads
-xcw1 pref gnd cparasitic c=20f   $ gate line to six mirrors
+xcw1 pref gnd cparasitic c=20f   $ gate line to five mirrors
 xcw2 phd gnd cparasitic c=10f
+xcw5 pp gnd cparasitic c=5f   $ gate line to the DAC's feed
 xcw3 hd1 gnd cparasitic c=3f
 xcw4 vcas gnd cparasitic c=10f   $ cascode base line to the input stage
 .ends bias
