@@ -24,11 +24,11 @@ xmh2 ih_conv phd vcc vcc sg13_hv_pmos w=40u l=1u ng=4 as=6.8e-12 ad=6.8e-12 ps=4
 xmh3 pa phd vcc vcc sg13_hv_pmos w=40u l=1u ng=4 as=6.8e-12 ad=6.8e-12 ps=43u pd=43u   $ feeds the delta Vbe stage below
 
 * DAC full scale, delta Vbe over R
-* The untrimmed offset comes mostly from Vbe mismatch and grows about 1.45 times from -10 to
-* 100 C, so the DAC's current must grow with it or a trim made at one end fails at the other.
-* A delta Vbe over R stage fed from I_H gives about 1.36, and taking a fixed 20 uA off 1.17
-* times that current steepens it to 1.46 to 1.52 while it stays 100 uA at tt. No loop is
-* closed, so the stage needs no start-up.
+* Counted in DAC steps at a fixed feed, the untrimmed offset grows 1.43 to 1.54 times from -10
+* to 100 C, so the DAC's current must grow with it or a trim made at one end fails at the other.
+* A delta Vbe over R stage fed from I_H gives about 1.36, and taking a fixed 20 uA off a
+* 120 uA copy of it steepens that to 1.45 to 1.50 while the DAC keeps 100 uA at tt. No loop
+* is closed, so the stage needs no start-up.
 xqpa0 pa pa gnd gnd npn13G2 Nx=1   $ two units at I_H/2 each, the dense side
 xqpa1 pa pa gnd gnd npn13G2 Nx=1
 xqpb0 pc pa pe gnd npn13G2 Nx=1    $ eight units at 3 uA each, 16 times sparser
