@@ -16,4 +16,9 @@ The generator in tools/thermal_hold.py must take its npn list from the netlist t
 or hold every npn13G2 that the extracted cells contain. A hand run of the same decks, with holds on
 the instances of the extracted itia and converter, gives 52.84 dBohm, 23.55 GHz and 1.16 dB of
 peaking at tt, and 51.42 dBohm, 18.26 GHz and 1.07 dB at ss_hot. That hand run is not a sign-off
-figure. The generator has not been changed yet.
+figure.
+
+The Makefile now runs `signoff extract` on each drawn block and gives its extracted netlist to the
+generators ahead of the schematics, so bench/thermal_hold.spice and the stress testbench's probes
+name the devices as the simulated netlist does (xdut.xitia.X57 and so on). With that the ac
+testbench at tt gave 52.85 dBohm, 23.54 GHz and 1.16 dB with both blocks extracted.

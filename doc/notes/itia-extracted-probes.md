@@ -7,7 +7,7 @@ keeps an npn13G2's schematic name only where the device is alone on its nets, an
 each of these devices share all three nets. The same holds for the replica's units now that the
 replica is full scale, while every node that the probes read keeps its schematic name.
 
-The generated current probes (bench/probes_currents.spice) must therefore leave out, or sum
-through another quantity, the units that share their nets in a drawn block. The itia block
-testbench already reads the block's supply through its own source instead of the follower
-currents.
+The probe generator now reads the extracted netlists of the drawn blocks ahead of their
+schematics (see the note on thermal holds on extracted blocks), so every unit is probed under its
+extracted name. The itia block testbench reads the block's supply through its own source instead
+of the follower currents.
