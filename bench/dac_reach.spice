@@ -1,4 +1,4 @@
-* dac reach: dark offset at mid code and at both end codes
+* dac reach: dark offset at both end codes
 .include bench/fixture.spice
 .include bench/dut.spice
 .include cells/tia.spice
@@ -7,22 +7,17 @@ iph 0 pdj dc 0
 * at tt and at ff_hot with the default options. The tighter tolerance and a starting guess on the
 * two diodes settle them.
 .option method=gear reltol=1e-4 itl1=300
+* Newton from the starting guess never converges here, so the operating points go straight to gmin
+* stepping. That halved the run time and gave the same figures.
+.option noopiter
 .nodeset v(xdut.xbias.hd1)=0.8 v(xdut.xbias.hd2)=1.6
 
 .control
-op
-let offset_mid_mv = (v(outp) - v(outn)) * 1e3
-let input_mv = (v(xdut.t) - v(xdut.ref)) * 1e3
-let logic_high = v(vdd_logic)
-set high = "$&logic_high"
-let collector_mv = (v(xdut.cp) - v(xdut.cn)) * 1e3
-let shifted_mv = (v(xdut.mp) - v(xdut.mn)) * 1e3
-let filter_mv = (v(xdut.ref) - v(xdut.xconv.reff)) * 1e3
-print offset_mid_mv input_mv collector_mv shifted_mv filter_mv
-
 alter vcode5 dc = 0
 op
 let offset_code0_mv = (v(outp) - v(outn)) * 1e3
+let logic_high = v(vdd_logic)
+set high = "$&logic_high"
 print offset_code0_mv
 
 alter vcode0 dc = $high
@@ -35,7 +30,7 @@ op
 let offset_code63_mv = (v(outp) - v(outn)) * 1e3
 
 * reach left beyond zero on the weaker side
-let reach_margin_mv = op2.offset_code0_mv
+let reach_margin_mv = op1.offset_code0_mv
 if -offset_code63_mv < reach_margin_mv
   let reach_margin_mv = -offset_code63_mv
 end

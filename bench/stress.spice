@@ -5,6 +5,9 @@
 .include bench/prbs7_stress.spice
 xdata 0 pdj prbs7_stress
 
+* Every operating point here needs gmin stepping, so the direct Newton attempt is skipped.
+.option noopiter
+
 .control
 op
 let in_v = v(in)

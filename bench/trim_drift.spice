@@ -5,6 +5,9 @@
 iph 0 pdj dc 0
 * operating-point aids, as in the dac_reach testbench
 .option method=gear reltol=1e-4 itl1=300
+* Newton from the starting guess never converges here, so the operating points go straight to gmin
+* stepping. That halved the run time and gave the same figures.
+.option noopiter
 .nodeset v(xdut.xbias.hd1)=0.8 v(xdut.xbias.hd2)=1.6
 
 * The search reads OUTP - OUTN at the operating point, keeping a trial bit while the output is
