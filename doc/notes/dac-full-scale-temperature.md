@@ -36,3 +36,6 @@ These ranges come from operating points of the whole chip at codes 000000 and 11
 With the new feed the trim_drift testbench reads 5.53 mV at ss_cold and 5.74 mV at ff_cold. Nine samples of ten stay within 4.5 mV at both corners, and both worst figures come from the same sample. Its collectors' offset grows 1.83 times from -10 to 100 C while its input stage against the replica contributes little, so parts of opposite sign with different laws make it up, and no single DAC law can follow it. A systematic drift of -1.7 to -1.8 mV at mid code (nominal devices) adds to every sample in the same direction. About half of it is T - REF moving by 0.7 mV, the rest comes from the converter. The search's last LSB (up to 2.5 mV) comes on top in the hot-trim, cold-read direction.
 
 The larger DAC current when hot also lowers the converter's collectors, because every unit always flows into one of them, and the buffer pair sees the difference. In the stress testbench at ff_hot and 2.625 V the largest Vce rose from 1.435 V to 1.493 V (the buffer pair, at code 000000). The converter's tail takes off a fixed 0.28 of ib to make room for the DAC's current, and if that part mirrored the DAC's feed instead, the collectors would keep their drop of 0.67 H.
+
+Once the full-scale replica was in as well, the same testbench read 4.07 mV at ss_cold and
+4.31 mV at ff_cold, and the row is met.

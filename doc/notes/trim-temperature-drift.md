@@ -12,3 +12,9 @@ The trim_drift testbench searches the code by operating points at one end, reads
 | ff_cold | -7.9 to +13.0 | -10.4 to +11.1 | 27 to 45 |
 
 What is left follows the code. Samples trimmed far from mid code drift the most, and in the direction of their own offset. The untrimmed offset comes mostly from Vbe mismatch, which grows with absolute temperature (1.42 times from -10 to 100 C), while the DAC's current comes from IREF and does not change. A sample with a 20 mV untrimmed offset at -10 C therefore comes back with about 8 mV at 100 C. Two changes outside the converter would close it: a DAC full scale that follows the converter's tail current (I_H), so that the correction scales with the offset it cancels, and a smaller untrimmed offset (see the note on the DAC reach). The DAC's feed now rises with temperature (see the note on the DAC full scale over temperature), which brought the row to 5.5 to 5.7 mV.
+
+With both changes in, the full-scale replica (see the note on the replica mismatch) and the DAC
+feed that rises with temperature, the row is met: `signoff sim signoff/tia.toml trim_drift` gave
+4.07 mV at ss_cold (sample 8) and 4.31 mV at ff_cold (sample 9) over 10 samples, with the input
+stage and converter extracted. The margin to 4.5 mV is small, and the CI run named in the README
+holds the figure that signs off.
