@@ -2,10 +2,12 @@ DC levels at the corners
 ========================
 
 The table below is the operating point of the whole circuit, dark, with the DAC at mid code (100000).
-Each column comes from the stress testbench at that corner, with its supply and temperature, as
-run on the schematic by ``signoff run signoff/tia.toml`` in the CI run named in the README. The largest Vce, forward Vbc and
-sg13_lv terminal voltage also include the 0.5 mApp PRBS7 transient that follows the operating point.
-Voltages are in volts to ground unless the row says otherwise.
+Each column comes from the stress testbench at that corner, with its supply and temperature, in the
+CI run named in the README (``signoff run signoff/tia.toml``), with the input stage and the
+converter simulated from their extracted layouts and the other blocks from their schematics. The
+largest Vce, forward Vbc and sg13_lv terminal voltage also include the 0.5 mApp PRBS7 transients
+that follow the operating point, at codes 100000, 000000 and 111111. Voltages are in volts to
+ground unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -20,122 +22,112 @@ Voltages are in volts to ground unless the row says otherwise.
    * - Supply VCC
      - 2.375
      - 2.375
-     - 2.5
+     - 2.500
      - 2.625
      - 2.625
    * - IN
      - 0.871
      - 0.789
      - 0.845
-     - 0.872
+     - 0.873
      - 0.789
    * - T
-     - 1.750
-     - 1.593
-     - 1.698
-     - 1.750
-     - 1.587
+     - 1.751
+     - 1.594
+     - 1.699
+     - 1.752
+     - 1.589
    * - Headroom VCC - T
-     - 0.625
-     - 0.782
-     - 0.802
-     - 0.875
-     - 1.038
+     - 0.624
+     - 0.781
+     - 0.801
+     - 0.873
+     - 1.036
    * - Tap drop T - tap (window 0.45 to 0.75)
-     - 0.470
-     - 0.571
-     - 0.579
-     - 0.621
-     - 0.721
+     - 0.469
+     - 0.570
+     - 0.578
+     - 0.620
+     - 0.720
    * - Q6 collector
-     - 1.996
-     - 1.878
-     - 1.989
-     - 2.062
-     - 1.934
+     - 1.997
+     - 1.879
+     - 1.991
+     - 2.063
+     - 1.936
    * - Converter emitters
-     - 0.879
-     - 0.789
-     - 0.846
+     - 0.881
+     - 0.792
+     - 0.847
      - 0.873
      - 0.784
    * - Converter collector (CP)
-     - 2.026
-     - 1.909
-     - 2.049
-     - 2.158
-     - 2.032
+     - 1.998
+     - 1.818
+     - 1.969
+     - 2.071
+     - 1.875
    * - Buffer pair bases
-     - 1.305
-     - 1.115
-     - 1.347
-     - 1.531
-     - 1.345
+     - 1.335
+     - 1.208
+     - 1.336
+     - 1.429
+     - 1.297
    * - Buffer pair collectors
-     - 1.404
-     - 1.485
-     - 1.567
-     - 1.690
-     - 1.759
+     - 1.427
+     - 1.499
+     - 1.590
+     - 1.709
+     - 1.782
    * - Outputs
-     - 2.229
-     - 2.209
-     - 2.334
-     - 2.482
-     - 2.430
+     - 2.227
+     - 2.192
+     - 2.336
+     - 2.484
+     - 2.437
    * - Current from VCC (mA)
-     - 25.8
-     - 29.0
-     - 32.7
-     - 35.9
-     - 42.2
-   * - Largest Vce at 2.625 V
-     - 1.442
-     - 1.475
-     - 1.452
-     - 1.451
-     - 1.461
-   * - Largest Vce at 2.375 V
-     - 1.306
-     - 1.315
-     - 1.272
-     - 1.273
-     - 1.292
+     - 29.9
+     - 36.2
+     - 38.8
+     - 43.0
+     - 51.6
+   * - Largest Vce at 2.625 V, three codes
+     - 1.436
+     - 1.459
+     - 1.419
+     - 1.424
+     - 1.493
+   * - Largest Vce at 2.375 V, three codes
+     - 1.313
+     - 1.296
+     - 1.283
+     - 1.283
+     - 1.327
    * - Largest forward Vbc
-     - 0.661
-     - 0.649
-     - 0.636
-     - 0.607
-     - 0.608
+     - 0.347
+     - 0.348
+     - 0.332
+     - 0.317
+     - 0.347
    * - Largest sg13_lv terminal voltage
-     - 1.081
-     - 1.081
-     - 1.223
-     - 1.322
-     - 1.322
+     - 1.063
+     - 1.064
+     - 1.182
+     - 1.313
+     - 1.300
 
-The largest Vce at 2.625 V sits on the converter's signal device (xconv.xq1a) at every corner
-except ss_hot, where the buffer's lower pair (xbuf.xq2a) reaches 1.475 V. At 2.375 V the feedback
-follower Q6 and the buffer take the largest Vce. Both rows of the specification's and the project's
-1.5 V limit hold at every corner, with 25 mV of margin left at ss_hot.
+The largest Vce at 2.625 V comes at code 000000 at every corner. It sits on the converter's signal
+units at ss_cold, tt and ff_cold, and on the buffer's lower pair (xbuf.xq2a) at ss_hot and ff_hot,
+where 1.493 V leaves 7 mV to the 1.5 V limit. The DAC's full scale grows with temperature, and at
+code 000000 all of it flows into the converter's reference-side collector, which lowers the buffer
+pair's collectors on that side. The tap drop stays inside its window at every corner, with 0.469 V
+at ss_cold the tightest.
 
 Where the topology does not close yet
 -------------------------------------
 
-The signal path closes at all five corners. The operating point converges, the tap drop stays
-inside its window (0.470 V at ss_cold is the tightest), and the bandwidth, transimpedance, peaking,
-noise and phase margin rows hold on the schematic. Three things do not close yet:
-
-- The comparator preamplifier's third stage (xcmp.xq3p1 and its partner) runs with its base-collector
-  junction forward biased by 0.61 to 0.66 V at every corner, even dark. The stage is saturated, so it
-  works as a clamp rather than a linear gain stage. The trim still converges at the typical corner,
-  but the stage's load and collector level must be redesigned before the offset row is closed over
-  corners.
-- With VDD_LOGIC at 1.32 V (ff_cold and ff_hot), the gate line of the DAC's bit-5 switches is held at
-  the rail by the kit buffer and is kicked about 1.8 mV above it during 0.5 mApp data. Any coupling
-  into a gate held at the rail breaks the 1.32 V row there, so the switch gates need a drive level
-  below the rail. The row stands in the pending list.
-- During power-up with IREF late (ramp testbench, ff_hot), the stage carries little current before
-  IREF arrives, T sits near VCC and the cascode Q2 sees 1.75 V from collector to emitter. The
-  steady state holds 1.5 V at every corner, but the power-up state does not yet. The row
-  ``collector_emitter_ramp`` holds it and stands in the pending list.
+The steady state closes at all five corners and at both end codes. What does not close yet is
+power-up with IREF well behind VCC (ramp testbench, VCC first): the converter's tail current,
+mirrored from I_H, comes up a few nanoseconds after its bases follow T and REF, and its
+reference-side units see 1.65 V (ff_cold) to 1.70 V (ff_hot) from collector to emitter meanwhile.
+The row ``collector_emitter_ramp`` holds it and stands in the pending list with its attempts.
