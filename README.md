@@ -176,7 +176,8 @@ an 8-core machine, on 2026-12-20. It ended SIGNOFF PASS for `signoff/itia.toml` 
 It took 13 minutes 21 seconds of wall time and 98.6 CPU-minutes (5861 s user and 56 s system, from
 `/usr/bin/time`), against the 30-minute aim and the 120-CPU-minute limit. Later commits change
 documents, and the argument handling of the probe and thermal-hold generators, whose output is
-unchanged.
+unchanged. A second clean-clone run, of commit dd206bc, ended the same way in 13 minutes 59 seconds
+and 103.8 CPU-minutes.
 
 Each simulation runs on one thread, so the summed run time of a bench below is close to its CPU
 time. The last column is when the bench's last run ended, counted from the first run's start of
