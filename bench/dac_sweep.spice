@@ -12,11 +12,9 @@ er rs 0 t0 0 1
 rts ts t 50
 rrs rs ref 50
 
-* bias currents, ih tracks the headroom
-ibc vcc ibc 100u
-bih vcc ih i = 100u*(v(vcc) - v(t0))/0.74
-ibb vcc ibb 100u
-ibd vcc ibd 100u
+* bias currents from the bias block, so that the DAC's feed follows temperature as in the IP
+iref vcc iref dc 100u
+xbias iref vcc 0 0 0 ibc ih ibb ibd 0 vcas bias
 
 xconv t ref cp cn cvp cvn vcc 0 ih ibc converter
 xbuf cvp cvn outp outn vcc 0 ibb buffer
