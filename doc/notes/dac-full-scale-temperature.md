@@ -39,3 +39,7 @@ The larger DAC current when hot also lowers the converter's collectors, because 
 
 Once the full-scale replica was in as well, the same testbench read 4.07 mV at ss_cold and
 4.31 mV at ff_cold, and the row is met.
+
+The dac_sweep testbench fed the DAC from an ideal 100 uA, so its dac_range figure could not show
+the new law. It now takes every bias current from the bias block, and reads 108.9 mV at ss_cold,
+151.2 mV at tt and 187.7 mV at ff_hot (`signoff sim signoff/tia.toml dac_sweep`, schematic DAC).
