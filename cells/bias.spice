@@ -59,6 +59,7 @@ xccas vcas gnd cap_cmim w=20u l=20u   $ 600 fF
 xcw1 pref gnd cparasitic c=20f   $ gate line to five mirrors
 xcw2 phd gnd cparasitic c=10f
 xcw5 pp gnd cparasitic c=5f   $ gate line to the DAC's feed
+xcw6 pa gnd cparasitic c=3f   $ base line of the delta Vbe pair
 xcw3 hd1 gnd cparasitic c=3f
 xcw4 vcas gnd cparasitic c=10f   $ cascode base line to the input stage
 .ends bias

@@ -14,10 +14,10 @@ xlitia vcc lt inductor l=100p
 * level because an ideal element inside a drawn block fails LVS.
 vinjm fb jm dc 0
 vsensm jm f dc 0
-iinjm 0 jm dc 0
+iinjm gnd jm dc 0
 vinjr fbr jr dc 0
 vsensr jr fr dc 0
-iinjr 0 jr dc 0
+iinjr gnd jr dc 0
 
 * converter with the DC balance DAC on its collectors
 xconv t ref cp cn mp mn vcc gnd ih_conv ib_conv converter
@@ -58,4 +58,6 @@ xcw_mp mp gnd cparasitic c=5f
 xcw_mn mn gnd cparasitic c=5f
 xcw_op outp gnd cparasitic c=10f   $ buffer to pad and comparator
 xcw_on outn gnd cparasitic c=10f
+xcw_vcode vcode gnd cparasitic c=10f   $ boundary rails to eight buffers
+xcw_gcode gcode gnd cparasitic c=10f
 .ends tia
