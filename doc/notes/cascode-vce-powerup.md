@@ -19,3 +19,11 @@ converter's reference-side npn, at 1.653 V 13.5 ns after the start of the VCC ra
 collectors sit at VCC until its tail mirror, whose gate of about 1 pF is charged by I_H, brings the
 tail current up, while the emitters already follow REF and T. The row stays on the pending list
 until the converter's bias comes up with the rest of the chain.
+
+Two further attempts at the converter, in a scratch copy on schematics, each made it slightly
+worse in the ramp testbench at ff_hot (1.706 V before): a tail diode of four units fed with four
+times I_H, to charge the 1 pF tail gate four times faster, gave 1.718 V, and the I_H mirror's
+PMOS at a quarter of the gate area, to bring I_H up sooner, gave 1.722 V. Neither was kept. The
+tail gate's charge time is therefore not what sets the peak. With the full-scale replica in, the
+ramp testbench reads 1.651 V at ff_cold and 1.704 V at ff_hot on the converter's reference-side
+units, and the row stays on the pending list with these attempts.
