@@ -23,7 +23,7 @@ buffer and the comparator stay hand-written schematics with estimated wire loads
 ## Results
 
 Every figure below comes from the CI run named under CI time (`bash .ci/run` on a clean clone of
-commit f894827), at the five locked corners. The input stage and the converter are simulated from
+commit bccff1b), at the five locked corners. The input stage and the converter are simulated from
 their extracted layouts (Magic's extraction of the GDS that `make` draws, capacitance only), and
 the bias block, DAC, buffer, comparator and kit cells from their schematics with estimated wire
 loads. signoff labels these rows "on the schematic" because part of the netlist is a schematic;
@@ -39,7 +39,7 @@ The function rows count bit errors over the last 254 bits of PRBS7 after start-u
 | peaking | ≤ 2 dB | 1.158 | 0.9906 | 1.058 | 1.264 | 1.372 |
 | input_noise | ≤ 3 uA | 1.817 | 1.717 | 2.004 | 1.649 | 2.028 |
 | offset_trimmed | ≤ 8 mV | 3.298 | 2.644 | 4.21 | 2.945 | 4.495 |
-| eye_opening | ≥ 70 % | 82.6 | 95.69 | 96.79 | 85.89 | 83.38 |
+| eye_opening | ≥ 70 % | 82.6 | 95.69 | 96.78 | 85.89 | 83.38 |
 | power | ≤ 110 mW | 97.54 | – | – | – | – |
 | offset_untrimmed | reported | 42.27 | 26.07 | 35.1 | 54.27 | 64.19 |
 | bandwidth_stretch | ≥ 20 GHz (stretch) | 23.89 | 19.94 | 18.49 | 30.95 | 27.93 |
@@ -51,15 +51,15 @@ The function rows count bit errors over the last 254 bits of PRBS7 after start-u
 | collector_emitter_low_supply | ≤ 1.5 V | 1.283 | 1.313 | 1.296 | 1.283 | 1.327 |
 | lv_terminals | ≤ 1.32 V | 1.182 | 1.063 | 1.064 | 1.313 | 1.3 |
 | lv_terminals_ramp | ≤ 1.32 V | – | – | – | 1.303 | 1.301 |
-| collector_emitter_ramp | ≤ 1.5 V | – | – | – | 1.648 | 1.699 |
-| startup_ringing | ≤ 1 mV | 0.3238 | 0.4044 | 0.3538 | 0.2838 | 0.3343 |
+| collector_emitter_ramp | ≤ 1.5 V | – | – | – | 1.65 | 1.699 |
+| startup_ringing | ≤ 1 mV | 0.3238 | 0.4044 | 0.3538 | 0.2908 | 0.3316 |
 | lv_terminals_strobing | ≤ 1.32 V | 1.144 | 1.067 | 1.044 | 1.283 | 1.281 |
 | dark_offset_typical | ≤ 8 mV | 1.942 | – | – | – | – |
 | offset_trimmed_typical | ≤ 8 mV | 1.931 | – | – | – | – |
 | dark_offset | ≤ 8 mV | 1.942 | 1.628 | 1.357 | 0.1193 | 1.866 |
 | comparator_offset | ≤ 3.5 mV | 2.113 | – | – | – | – |
 | comparator_vbc | ≤ 0.4 V | 0.3249 | 0.3416 | 0.3451 | 0.306 | 0.309 |
-| dac_range | ≥ 100 mV | 150.2 | 151.9 | 138.4 | 155.4 | 134.1 |
+| dac_range | ≥ 100 mV | 151.2 | 108.9 | 146.6 | 161 | 187.7 |
 | itia_bandwidth | ≥ 30 GHz (stretch) | 30.99 | 24.18 | 22.27 | 61.16 | 41.04 |
 | converter_bandwidth | ≥ 40 GHz (stretch) | 32.52 | 29.23 | 28.25 | 36.9 | 36.53 |
 | buffer_bandwidth | ≥ 40 GHz (stretch) | 69.39 | 66.21 | 62.15 | 75.98 | 71.04 |
@@ -170,14 +170,13 @@ Three faults are planted as patches under tests/faults/ and must be caught by CI
 ## CI time
 
 The tables above, and the DC levels in doc/, come from one CI run: `bash .ci/run` on a clean
-clone of commit f894827 next to a read-only copy of ../shared, with CI=true and an empty HOME, on
+clone of commit bccff1b next to a read-only copy of ../shared, with CI=true and an empty HOME, on
 an 8-core machine, on 2026-12-20. It ended SIGNOFF PASS for `signoff/itia.toml` and
 `signoff/converter.toml` and SIGNOFF OPEN for `signoff/tia.toml`, with every planted fault caught.
-It took 13 minutes 21 seconds of wall time and 98.6 CPU-minutes (5861 s user and 56 s system, from
+It took 13 minutes 57 seconds of wall time and 103.6 CPU-minutes (6160 s user and 56 s system, from
 `/usr/bin/time`), against the 30-minute aim and the 120-CPU-minute limit. Later commits change
-documents, and the argument handling of the probe and thermal-hold generators, whose output is
-unchanged. A second clean-clone run, of commit dd206bc, ended the same way in 13 minutes 59 seconds
-and 103.8 CPU-minutes.
+documents only. Two earlier clean-clone runs, of f894827 and dd206bc, ended the same way in 13 min
+21 s and 98.6 CPU-minutes and in 13 min 59 s and 103.8 CPU-minutes.
 
 Each simulation runs on one thread, so the summed run time of a bench below is close to its CPU
 time. The last column is when the bench's last run ended, counted from the first run's start of
@@ -188,23 +187,23 @@ blocks' configurations took under a minute together before it (DRC 7 and 8 s, LV
 | Bench | Runs | Summed run time (min) | Longest run (min) | Done after (min) |
 |---|---|---|---|---|
 | ac | 5 | 0.6 | 0.2 | 0.2 |
-| buffer_block | 5 | 0.0 | 0.0 | 9.0 |
-| comparator | 25 | 7.0 | 0.3 | 9.0 |
-| converter_block | 5 | 0.2 | 0.1 | 9.0 |
-| dac_reach | 250 | 16.0 | 0.2 | 12.0 |
-| dac_sweep | 5 | 0.6 | 0.2 | 9.0 |
-| droop | 1 | 0.7 | 0.7 | 9.6 |
-| fault: comparator_swapped | 2 | 1.2 | 0.6 | 12.6 |
-| fault: rf_double_length | 6 | 1.0 | 0.3 | 12.4 |
-| itia_block | 5 | 0.2 | 0.1 | 9.0 |
+| buffer_block | 5 | 0.0 | 0.0 | 9.4 |
+| comparator | 25 | 7.6 | 0.4 | 9.4 |
+| converter_block | 5 | 0.2 | 0.1 | 9.4 |
+| dac_reach | 250 | 14.8 | 0.1 | 12.6 |
+| dac_sweep | 5 | 0.8 | 0.3 | 9.5 |
+| droop | 1 | 0.8 | 0.8 | 10.2 |
+| fault: comparator_swapped | 2 | 1.0 | 0.5 | 13.2 |
+| fault: rf_double_length | 6 | 0.9 | 0.3 | 13.0 |
+| itia_block | 5 | 0.2 | 0.1 | 9.4 |
 | noise | 5 | 0.5 | 0.1 | 0.2 |
-| ramp | 2 | 2.6 | 1.4 | 8.7 |
+| ramp | 2 | 3.1 | 1.6 | 9.1 |
 | stab | 5 | 0.8 | 0.2 | 4.3 |
-| startup | 5 | 0.9 | 0.2 | 7.8 |
-| stress | 15 | 16.8 | 1.2 | 7.9 |
-| system | 5 | 12.4 | 2.7 | 6.3 |
-| trim | 51 | 28.8 | 0.7 | 8.3 |
-| trim_drift | 20 | 7.0 | 0.4 | 10.2 |
+| startup | 5 | 1.2 | 0.3 | 8.0 |
+| stress | 15 | 18.0 | 1.4 | 8.7 |
+| system | 5 | 12.8 | 2.6 | 6.2 |
+| trim | 51 | 29.0 | 0.7 | 8.7 |
+| trim_drift | 20 | 9.7 | 0.6 | 10.9 |
 
 The trim bench (51 runs, each a 102 ns transient with the logic in Icarus) and the stress bench
 (three codes in each of 15 runs) cost most. Four things brought the run down from 280 CPU-minutes:
