@@ -15,7 +15,7 @@ GENERATED := bench/probes_stress.spice bench/probes_currents.spice bench/thermal
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all rtl generated layout picture test signoff check crossed clean
+.PHONY: all rtl generated layout picture test signoff check crossed logic clean
 
 all: rtl generated layout
 
@@ -70,6 +70,14 @@ signoff: all
 	done
 
 check: test signoff
+
+# Trim logic bench and reset test outside signoff. The bench needs a parameter file from the
+# model's fit, which runs only under signoff: by default the one that
+# `signoff sim signoff/tia.toml logic --corner tt` leaves in its run folder.
+LOGIC_PARAMETERS ?= build/signoff/tia.sim.logic/spec/logic/tt/model.params
+
+logic:
+	tests/logic/run.sh $(LOGIC_PARAMETERS) build/logic
 
 # Crossed corners, outside CI: each block's shortest testbench once at each corner of crossed/crossed.toml.
 CROSSED_BENCHES := startup itia_block converter_block buffer_block dac_sweep comparator stab ac
