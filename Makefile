@@ -15,7 +15,7 @@ GENERATED := bench/probes_stress.spice bench/probes_currents.spice bench/thermal
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all rtl generated layout picture test signoff check crossed clean
+.PHONY: all rtl generated layout picture test signoff check crossed model-records clean
 
 all: rtl generated layout
 
@@ -70,6 +70,10 @@ signoff: all
 	done
 
 check: test signoff
+
+# Long records on the real-number model, outside CI; the results go to doc/model_records.md.
+model-records: all
+	$(PYTHON) tools/model_records.py
 
 # Crossed corners, outside CI: each block's shortest testbench once at each corner of crossed/crossed.toml.
 CROSSED_BENCHES := startup itia_block converter_block buffer_block dac_sweep comparator stab ac

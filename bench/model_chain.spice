@@ -1,0 +1,57 @@
+* model_chain: stage responses in the chain, DAC codes and the comparator's threshold, for the model fit
+
+* a zero-volt source in series with IN reads the stage's input current
+vstage in in_stage 0
+xdut in_stage outp outn vcc 0 vdd_logic iref code0 code1 code2 code3 code4 code5 strobe dec tia
+vstrobe strobe 0 0
+cdec dec 0 2f
+iph 0 pdj dc 0 ac 1
+
+* code pins from one index: 0 is code 000000, k is bit k-1 alone
+vindex index 0 0
+bcode0 code0 0 v = {vdd_logic}*(abs(v(index) - 1) < 0.5)
+bcode1 code1 0 v = {vdd_logic}*(abs(v(index) - 2) < 0.5)
+bcode2 code2 0 v = {vdd_logic}*(abs(v(index) - 3) < 0.5)
+bcode3 code3 0 v = {vdd_logic}*(abs(v(index) - 4) < 0.5)
+bcode4 code4 0 v = {vdd_logic}*(abs(v(index) - 5) < 0.5)
+bcode5 code5 0 v = {vdd_logic}*(abs(v(index) - 6) < 0.5)
+
+* a second comparator, driven at the chain's output common mode through 25 ohm
+* Its preamplifier's last stage is read with the latch precharged; the latch's own
+* offset, divided by four stages of gain, is left out.
+icmp vcc ibcmp 100u
+vdiff diff 0 0
+bsrcp srcp 0 v = (v(outp) + v(outn))/2 + 0.5*v(diff)
+bsrcn srcn 0 v = (v(outp) + v(outn))/2 - 0.5*v(diff)
+rsrcp srcp cinp 25
+rsrcn srcn cinn 25
+xcmp cinp cinn 0 cdec vcc vdd_logic 0 ibcmp comparator
+ccdec cdec 0 2f
+
+.control
+op
+
+* stage responses
+ac dec 40 1e6 2e11
+let zt = db(v(outp) - v(outn))
+meas ac zt_dbohm find zt at=1e9
+let corner = zt_dbohm - 3
+meas ac bw_hz when zt=corner fall=1 from=1e9
+let chain_bw_ghz = bw_hz/1e9
+print chain_bw_ghz
+let i_stage = vstage#branch
+let v_t = v(xdut.t)
+let v_conv = v(xdut.mp) - v(xdut.mn)
+let v_out = v(outp) - v(outn)
+wrdata model_ac.txt v(in) i_stage v_t v_conv v_out
+
+* DAC: no bit, then each bit alone
+dc vindex 0 6 1
+let v_out = v(outp) - v(outn)
+wrdata model_dac.txt v_out
+
+* comparator preamplifier around zero input
+dc vdiff -2m 2m 0.5m
+let v_pre = v(xcmp.o4p) - v(xcmp.o4n)
+wrdata model_cmp.txt v_pre
+.endc
