@@ -15,7 +15,7 @@ GENERATED := bench/probes_stress.spice bench/probes_currents.spice bench/thermal
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all rtl generated layout picture test signoff check crossed clean
+.PHONY: all rtl generated layout picture test signoff check crossed flow clean
 
 all: rtl generated layout
 
@@ -86,6 +86,10 @@ build/crossed/%.log:
 	status=0; for corner in $(CROSSED_CORNERS); do \
 		signoff sim -j 2 crossed/crossed.toml $* --corner $$corner >> $@.part 2>&1 || status=1; \
 	done; mv $@.part $@; exit $$status
+
+# trim_sar through the kit's OpenROAD flow, as the flow bench runs it
+flow:
+	bash flow/run.sh
 
 clean:
 	rm -rf build
