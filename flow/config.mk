@@ -19,7 +19,8 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 
 # floorplan
 export CORE_UTILIZATION = 30
-# The outer power ring lies 1 um from the edge with the platform's 17.5 um, and a pin there clashes with its vias.
+# With the platform's 17.5 um the outer power ring ends about 1 um inside the die, and a pin there
+# clashed with the ring's via stack through 27 routing iterations.
 export CORE_MARGIN = 20
 export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
 
@@ -28,7 +29,7 @@ export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
-# Timing is repaired in post_cts.tcl, after the SDC is read again against the built tree.
+# Timing is repaired in post_cts.tcl instead, once the SDC is read again against the built tree.
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 export SETUP_SLACK_MARGIN = 0.05

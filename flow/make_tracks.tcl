@@ -1,6 +1,6 @@
-# Routing tracks on the standard cells' own grid
-# The platform's tracks miss the cell pins' 0.48 um by 0.42 um grid on Metal1 to Metal5, and routing
-# on that grid takes about a third of the time.
+# Routing tracks on the cells' own grid
+# The platform's tracks miss it. These follow the layers' pitches, 0.48 um across (the site width)
+# and 0.42 um up (a ninth of the row height).
 foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
   make_tracks $layer -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
 }
