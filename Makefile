@@ -15,6 +15,11 @@ GENERATED := bench/probes_stress.spice bench/probes_currents.spice bench/thermal
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
+# NumPy's BLAS would start a thread a core in every test and measurement script, and CI counts
+# every thread's time; one a process is plenty for these sizes.
+export OPENBLAS_NUM_THREADS = 1
+export OMP_NUM_THREADS = 1
+
 .PHONY: all rtl generated layout picture test signoff check crossed logic model-records flow clean
 
 all: rtl generated layout

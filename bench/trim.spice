@@ -28,7 +28,7 @@ set xtrtol=7
 save v(outp) v(outn) v(done) v(vdd_logic) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 * Clock and strobe edges are breakpoints and the truncation-error control follows the latch, so a
 * 250 ps ceiling suits the 2 ns clock. It gave the same code and offsets within 2 uV of a 10 ps one.
-tran 10p 102n 0 250p
+tran 10p 114n 0 250p
 let logic_supply = vecmax(v(vdd_logic))
 
 let diff = v(outp) - v(outn)
@@ -42,12 +42,12 @@ let offset_raw_mv = abs(raw_v) * 1e3
 let offset_raw_signed_mv = raw_v * 1e3
 
 * after trim: the last 5 ns, which must start after done
-meas tran trimmed_v avg diff from=97n to=102n
+meas tran trimmed_v avg diff from=109n to=114n
 let offset_mv = abs(trimmed_v) * 1e3
 let offset_signed_mv = trimmed_v * 1e3
-let settled_margin_ns = 97 - done_ns
+let settled_margin_ns = 109 - done_ns
 
 let weight = (v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4) + 32*v(code5)) / logic_supply
-meas tran code find weight at=101n
+meas tran code find weight at=113n
 print offset_mv offset_raw_mv offset_signed_mv offset_raw_signed_mv done_ns settled_margin_ns
 .endc

@@ -3,8 +3,9 @@
 // Successive-approximation trim of the output offset, run once after reset.
 // Reset holds the mid code 100000. Once the released reset has passed a two-flop
 // synchroniser we wait 16 clocks for the analog chain, then try each bit from the
-// MSB down: set it, wait three clocks, strobe the comparator for one clock and
-// keep the bit if dec is high. After the LSB, done rises and code and strobe freeze.
+// MSB down: set it, wait three clocks, strobe the comparator for one clock and keep
+// the bit if dec is high one clock after the strobe has ended. After the LSB, done
+// rises and code and strobe freeze, 48 clocks after the reset was released.
 module trim_sar (
   input  logic       clk,
   input  logic       rst_n,
@@ -30,14 +31,14 @@ module trim_sar (
   logic [1:0] state;
   logic [3:0] wait_count;
   logic [2:0] bit_index;
-  logic [1:0] phase;
+  logic [2:0] phase;
 
   always_ff @(posedge clk or negedge run_n)
     if (!run_n) begin
       state      <= WAIT;
       wait_count <= 4'd0;
       bit_index  <= 3'd5;
-      phase      <= 2'd0;
+      phase      <= 3'd0;
       code       <= 6'b100000;
       strobe     <= 1'b0;
       done       <= 1'b0;
@@ -49,12 +50,13 @@ module trim_sar (
         end
 
         SEARCH: begin
-          phase  <= phase + 2'd1;
-          strobe <= (phase == 2'd2);
+          phase  <= (phase == 3'd4) ? 3'd0 : phase + 3'd1;
+          strobe <= (phase == 3'd2);
 
-          // The latch decided on the strobe's rising edge a clock ago, so dec
-          // has settled by the edge that ends the strobe.
-          if (phase == 2'd3) begin
+          // We take dec two clocks after the strobe rose. The loop through the
+          // strobe buffer, the comparator and the dec buffer takes about 2.7 ns at
+          // the slow corner, more than one period.
+          if (phase == 3'd4) begin
             code[bit_index] <= dec;
             if (bit_index == 3'd0) begin
               state <= FINISHED;

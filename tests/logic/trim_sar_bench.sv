@@ -11,9 +11,12 @@ module trim_sar_bench;
   localparam real PERIOD = 2.0;
   localparam real STEP_PS = 10.0;
 
-  // Two synchroniser flops, 16 clocks of wait, three clocks of settling.
+  // Two synchroniser flops, 16 clocks of wait, three clocks of settling; dec is taken two
+  // clocks after the strobe rises, and the next bit's trial code set on that edge.
   localparam integer FIRST_STROBE = 2 + 16 + 3;
   localparam integer SETTLE_CLOCKS = 3;
+  localparam integer DECIDE_CLOCKS = 2;
+  localparam integer BIT_CLOCKS = SETTLE_CLOCKS + DECIDE_CLOCKS;
   localparam integer BITS = 6;
   localparam logic [5:0] RESET_CODE = 6'b100000;
   localparam integer CLOCK_LIMIT = 96;
@@ -233,9 +236,15 @@ module trim_sar_bench;
       if (clock == FIRST_STROBE && strobe !== 1'b1)
         fail(FIRST, $sformatf("no strobe at clock %0d", FIRST_STROBE));
 
-      // decision of the bit under trial, on the clock after its strobe
-      if (previous_strobe === 1'b1 && trial_bit >= 0) begin
-        if (strobe !== 1'b0) fail(WIDTH, $sformatf("strobe still high at clock %0d", clock));
+      // a one-clock strobe, and the trial code held until its decision
+      if (previous_strobe === 1'b1 && strobe !== 1'b0)
+        fail(WIDTH, $sformatf("strobe still high at clock %0d", clock));
+      if (strobes > 0 && strobes <= BITS && clock > last_strobe && clock < last_strobe + DECIDE_CLOCKS &&
+          code !== (decided | (6'b1 << trial_bit)))
+        fail(KEEP, $sformatf("code %b at clock %0d, before the decision of bit %0d", code, clock, trial_bit));
+
+      // decision of the bit under trial, two clocks after its strobe rose
+      if (strobes > 0 && clock == last_strobe + DECIDE_CLOCKS && trial_bit >= 0) begin
         if (code[trial_bit] !== dec_before)
           fail(KEEP, $sformatf("bit %0d is %b at clock %0d, dec was %b",
                                trial_bit, code[trial_bit], clock, dec_before));
@@ -261,7 +270,7 @@ module trim_sar_bench;
       if (done === 1'b1) begin
         done_at = clock;
         if (strobes != BITS) fail(COUNT, $sformatf("done after %0d strobes", strobes));
-        else if (clock != last_strobe + 1)
+        else if (clock != last_strobe + DECIDE_CLOCKS)
           fail(DONE, $sformatf("done at clock %0d, the last strobe at clock %0d", clock, last_strobe));
       end
 
@@ -335,7 +344,7 @@ module trim_sar_bench;
     return reach_low() - 0.1 * span + 1.2 * span * unit;
   endfunction
 
-  integer interrupts [0:5] = '{1, 10, FIRST_STROBE, FIRST_STROBE + 6, FIRST_STROBE + 20, 60};
+  integer interrupts [0:5] = '{1, 10, FIRST_STROBE, FIRST_STROBE + 6, FIRST_STROBE + (BITS - 1) * BIT_CLOCKS, 60};
 
   initial begin
     read_parameters();
