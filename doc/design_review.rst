@@ -62,7 +62,8 @@ covers the case; whether it passes today is in the README's results table and in
      - The search started before the replica filter settled.
      - medium
      - A 16-clock wait after a two-flop synchroniser; reset is released after both supplies settle.
-     - System bench (ramp, reset, trim, data). The logic bench's check of the wait is not built yet.
+     - System bench (ramp, reset, trim, data); ``logic_bench``, whose searches check the wait and the
+       first strobe at clock 21 after the released reset.
    * - R9
      - The feedforward transistor ran at 45 times the input devices' current density.
      - medium
@@ -83,7 +84,8 @@ covers the case; whether it passes today is in the README's results table and in
      - A keep-or-clear search leaves 0 to 1 LSB, and the budget did not add up.
      - low
      - Half-LSB offset current in the DAC; LSB budgeted at ss_hot.
-     - ``offset_trimmed``. The logic-bench case with a known offset is not built yet.
+     - ``offset_trimmed``; ``logic_bench``, with known offsets on the MSB boundary and on code 17
+       and the final code held within half a code of the ideal. See R24 for the DAC's MSB step.
    * - C1
      - The replica is a second feedback loop with no photodiode at its input; an oscillation there
        would be hidden by the 100 MHz filter and removed by the trim.
@@ -185,3 +187,45 @@ needed one, and its CI run was read for time. These cases came from that reading
      - medium-high
      - The systematic offset is centred, and the replica's mismatch is cut at its source.
      - ``dac_reach`` over 50 samples at every corner.
+
+Review of the trim logic, its flow and the model
+------------------------------------------------
+
+The trim logic, its OpenROAD flow and the real-number model were then built. These cases came from
+their runs, and the first one changes the trim sequence of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R23
+     - The search took dec one clock after the strobe rose, but the loop through the strobe buffer,
+       the comparator and the dec buffer needs about 2.7 ns at the slow corner (1.22 ns of decision
+       at ss_cold). The routed logic missed setup by 0.864 ns on every path from dec. Icarus runs
+       the RTL with 10 ps bridges, so no testbench saw it.
+     - high
+     - A fifth phase a bit: three clocks of settling, one of strobe, and dec taken one clock after
+       the strobe falls. The search ends 48 clocks after reset; the SDC declares the two-cycle path.
+     - ``flow_setup`` (+0.146 ns), ``logic_bench`` (decision two clocks after each strobe).
+   * - R24
+     - The DAC's step from code 31 to 32 is 3.50 mV against a mean of 2.38 mV at tt (bit 5 is
+       76.6 mV, bits 0 to 4 together 73.1 mV), so the search can leave up to 1.5 LSB where R12
+       assumed half an LSB either way.
+     - low
+     - None in the circuit yet. The trimmed offset rows hold on the transistors at every corner;
+       the logic bench takes the ideal code from the local step, so it judges the logic and not
+       the DAC.
+     - ``offset_trimmed``, ``offset_trimmed_typical``; the offset record on the model in
+       ``doc/model_records.md``.
+   * - R25
+     - Equation (1) of the InP reference takes the stage's input impedance as a constant R_in, but
+       it runs from 19 ohm at 1 GHz to 54 ohm near 25 GHz. With R_in at 1 GHz the model's
+       bandwidth was 5.6 % high at tt.
+     - low
+     - R_in is fitted by least squares against the simulated current transfer over 1 to 40 GHz.
+     - ``model_bandwidth`` at every corner.
