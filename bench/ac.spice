@@ -39,4 +39,9 @@ if -zt_dc_rel_db > zt_sag_db
   let zt_sag_db = -zt_dc_rel_db
 end
 print bw_ghz peaking_db zt_sag_db zt_dc_rel_db
+
+* curve for the datasheet: frequency, real and imaginary parts of OUTP - OUTN
+set wr_singlescale
+let zt_complex = v(outp) - v(outn)
+wrdata ac.txt zt_complex
 .endc

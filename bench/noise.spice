@@ -14,4 +14,9 @@ let in_rms_ua = onoise_total / ac1.zt_ohm * 1e6
 let vn_out_uv = onoise_total * 1e6
 print in_rms_ua vn_out_uv
 print all
+
+* curve for the datasheet: frequency, output and input-referred noise densities
+setplot noise1
+set wr_singlescale
+wrdata noise.txt onoise_spectrum inoise_spectrum
 .endc
