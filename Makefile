@@ -15,7 +15,7 @@ GENERATED := bench/probes_stress.spice bench/probes_currents.spice bench/thermal
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all rtl generated layout picture test signoff check crossed clean
+.PHONY: all rtl generated layout picture test signoff check crossed datasheet clean
 
 all: rtl generated layout
 
@@ -86,6 +86,10 @@ build/crossed/%.log:
 	status=0; for corner in $(CROSSED_CORNERS); do \
 		signoff sim -j 2 crossed/crossed.toml $* --corner $$corner >> $@.part 2>&1 || status=1; \
 	done; mv $@.part $@; exit $$status
+
+# Datasheet pictures and table of rows from the last `signoff run signoff/tia.toml`, outside CI; needs matplotlib.
+datasheet:
+	$(PYTHON) tools/datasheet.py build/signoff/tia/spec --config signoff/tia.toml --figures doc --table doc/rows.md
 
 clean:
 	rm -rf build
