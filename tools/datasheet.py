@@ -406,6 +406,7 @@ def draw_offset(offsets, path, corners, limit):
             axes.plot(position + spread, values, "o", color=colours[corner], markersize=4)
         axes.set_title(title, fontsize=10)
         axes.set_xticks(range(len(corners)), corners, fontsize=8)
+        axes.set_xlim(-0.5, len(corners) - 0.5)
         axes.set_ylabel("|OUTP - OUTN| (mV)")
         axes.set_ylim(bottom=0)
         axes.grid(True, axis="y", alpha=0.3)
@@ -488,6 +489,7 @@ def main(argv=None):
         print(f"datasheet: error: {error}", file=sys.stderr)
         return 1
     sources = ", ".join(_shown(folder) for folder in run.folders)
+    Path(args.table).parent.mkdir(parents=True, exist_ok=True)
     Path(args.table).write_text(f"<!-- Written by tools/datasheet.py from {sources}. -->\n\n" + table)
     for path in draw(curves, args.figures, corners):
         print(f"datasheet: wrote {path}")
