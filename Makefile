@@ -20,7 +20,7 @@ export KLAYOUT_PATH
 export OPENBLAS_NUM_THREADS = 1
 export OMP_NUM_THREADS = 1
 
-.PHONY: all rtl generated layout picture test signoff check crossed logic model-records flow clean
+.PHONY: all rtl generated layout picture test signoff check crossed logic model-records flow datasheet clean
 
 all: rtl generated layout
 
@@ -107,6 +107,10 @@ build/crossed/%.log:
 # trim_sar through the kit's OpenROAD flow, as the flow bench runs it
 flow:
 	bash flow/run.sh
+
+# Datasheet pictures and table of rows from the last `signoff run signoff/tia.toml`, outside CI; needs matplotlib.
+datasheet:
+	$(PYTHON) tools/datasheet.py build/signoff/tia/spec --config signoff/tia.toml --figures doc --table doc/rows.md
 
 clean:
 	rm -rf build
