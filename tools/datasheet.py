@@ -254,6 +254,14 @@ def limit_text(row):
     return f"{text} (stretch)" if row.get("stretch") and parts else text
 
 
+# Benches whose figures are not read off a transistor netlist
+JUDGED = {
+    "model": "model, fitted on {netlist}",
+    "logic": "RTL in Icarus, model fitted on {netlist}",
+    "flow": "trim_sar routed by OpenROAD",
+}
+
+
 def rows_table(config, run, corners):
     """The rows of the configuration as a Markdown table, the binding value at each corner."""
     known = {row["name"] for row in config["rows"]}
@@ -273,6 +281,7 @@ def rows_table(config, run, corners):
             labels = sorted({entry["netlist"] for entry in entries})
             blocks = run.extracted(bench)
             netlist = ", ".join(labels) + (f" ({', '.join(blocks)} extracted)" if blocks else "")
+            netlist = JUDGED.get(bench, "{netlist}").format(netlist=netlist)
             testbench = ", ".join([bench] + _conditions(entries))
         else:
             netlist, testbench = "not measured", bench
