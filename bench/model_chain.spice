@@ -7,14 +7,15 @@ vstrobe strobe 0 0
 cdec dec 0 2f
 iph 0 pdj dc 0 ac 1
 
-* code pins from one index: 0 is code 000000, k is bit k-1 alone
+* code pins from one index, codes near the balance point where the search decides:
+* 100000, 011111, then 100000 with each of bits 0 to 4 set as well
 vindex index 0 0
-bcode0 code0 0 v = {vdd_logic}*(abs(v(index) - 1) < 0.5)
-bcode1 code1 0 v = {vdd_logic}*(abs(v(index) - 2) < 0.5)
-bcode2 code2 0 v = {vdd_logic}*(abs(v(index) - 3) < 0.5)
-bcode3 code3 0 v = {vdd_logic}*(abs(v(index) - 4) < 0.5)
-bcode4 code4 0 v = {vdd_logic}*(abs(v(index) - 5) < 0.5)
-bcode5 code5 0 v = {vdd_logic}*(abs(v(index) - 6) < 0.5)
+bcode0 code0 0 v = {vdd_logic}*(abs(v(index) - 1) < 0.5 || abs(v(index) - 2) < 0.5)
+bcode1 code1 0 v = {vdd_logic}*(abs(v(index) - 1) < 0.5 || abs(v(index) - 3) < 0.5)
+bcode2 code2 0 v = {vdd_logic}*(abs(v(index) - 1) < 0.5 || abs(v(index) - 4) < 0.5)
+bcode3 code3 0 v = {vdd_logic}*(abs(v(index) - 1) < 0.5 || abs(v(index) - 5) < 0.5)
+bcode4 code4 0 v = {vdd_logic}*(abs(v(index) - 1) < 0.5 || abs(v(index) - 6) < 0.5)
+bcode5 code5 0 v = {vdd_logic}*(abs(v(index) - 1) > 0.5)
 
 * a second comparator, driven at the chain's output common mode through 25 ohm
 * Its preamplifier's last stage is read with the latch precharged; the latch's own
@@ -45,7 +46,7 @@ let v_conv = v(xdut.mp) - v(xdut.mn)
 let v_out = v(outp) - v(outn)
 wrdata model_ac.txt v(in) i_stage v_t v_conv v_out
 
-* DAC: no bit, then each bit alone
+* DAC near balance
 dc vindex 0 6 1
 let v_out = v(outp) - v(outn)
 wrdata model_dac.txt v_out

@@ -85,7 +85,7 @@ covers the case; whether it passes today is in the README's results table and in
      - low
      - Half-LSB offset current in the DAC; LSB budgeted at ss_hot.
      - ``offset_trimmed``; ``logic_bench``, with known offsets on the MSB boundary and on code 17
-       and the final code held within half a code of the ideal. See R24 for the DAC's MSB step.
+       and the final code held within half a code of the ideal.
    * - C1
      - The replica is a second feedback loop with no photodiode at its input; an oscillation there
        would be hidden by the 100 MHz filter and removed by the trim.
@@ -213,16 +213,6 @@ their runs, and the first one changes the trim sequence of the plan.
        the strobe falls. The search ends 48 clocks after reset; the SDC declares the two-cycle path.
      - ``flow_setup`` (+0.146 ns), ``logic_bench`` (decision two clocks after each strobe).
    * - R24
-     - The DAC's step from code 31 to 32 is 3.50 mV against a mean of 2.38 mV at tt (bit 5 is
-       76.6 mV, bits 0 to 4 together 73.1 mV), so the search can leave up to 1.5 LSB where R12
-       assumed half an LSB either way.
-     - low
-     - None in the circuit yet. The trimmed offset rows hold on the transistors at every corner;
-       the logic bench takes the ideal code from the local step, so it judges the logic and not
-       the DAC.
-     - ``offset_trimmed``, ``offset_trimmed_typical``; the offset record on the model in
-       ``doc/model_records.md``.
-   * - R25
      - Equation (1) of the InP reference takes the stage's input impedance as a constant R_in, but
        it runs from 19 ohm at 1 GHz to 54 ohm near 25 GHz. With R_in at 1 GHz the model's
        bandwidth was 5.6 % high at tt.

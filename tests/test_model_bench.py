@@ -83,14 +83,21 @@ def test_first_fall_without_a_fall_fails():
         model_bench.first_fall(frequency, numpy.ones(11))
 
 
-def test_dac_bits_from_single_bit_levels():
-    levels = [0.075 - 0.0024 * (2 ** bit if bit >= 0 else 0) for bit in range(-1, 6)]
-    parameters = model_bench.dac_parameters(levels)
+def test_dac_bits_from_codes_near_balance():
+    # an even DAC of 2.4 mV a code with bit 5 one code heavy, 75 mV at code 000000
+    weights = [-0.0024 * 2 ** bit for bit in range(5)] + [-0.0024 * 33]
+
+    def level(code):
+        return 0.075 + sum(weight for bit, weight in enumerate(weights) if code >> bit & 1)
+
+    codes = [32, 31, 33, 34, 36, 40, 48]
+    parameters = model_bench.dac_parameters([level(code) for code in codes])
     assert parameters["dac_zero"] == pytest.approx(0.075)
-    assert parameters["dac_bit5"] == pytest.approx(-0.0768)
+    assert parameters["dac_bit5"] == pytest.approx(-0.0792)
     assert parameters["dac_bit0"] == pytest.approx(-0.0024)
+    assert parameters["dac_bit4"] == pytest.approx(-0.0384)
     with pytest.raises(model_bench.ModelError):
-        model_bench.dac_parameters(levels[:6])
+        model_bench.dac_parameters([level(code) for code in codes[:6]])
 
 
 @pytest.mark.parametrize("threshold", [0.3e-3, -0.7e-3])

@@ -176,13 +176,18 @@ def stage_parameters(frequency, i_stage, v_t, v_conv, v_out, pd):
 
 
 def dac_parameters(levels):
-    """DAC from OUTP - OUTN at code 000000 and at each bit alone."""
+    """DAC bits from OUTP - OUTN at codes 100000, 011111 and 100000 with each of bits 0 to 4 added.
+
+    The codes lie near the balance point, where the search decides. Far from it the buffer
+    compresses, so single bits measured from code 000000 come out small against bit 5.
+    """
     if len(levels) != 7:
         raise ModelError(f"expected 7 DAC levels, got {len(levels)}")
-    parameters = {"dac_zero": float(levels[0])}
-    for bit in range(6):
-        parameters[f"dac_bit{bit}"] = float(levels[bit + 1] - levels[0])
-    return parameters
+    mid, below = levels[0], levels[1]
+    parameters = {f"dac_bit{bit}": float(levels[bit + 2] - mid) for bit in range(5)}
+    parameters["dac_bit5"] = float(mid - below + sum(parameters.values()))
+    parameters["dac_zero"] = float(mid - parameters["dac_bit5"])
+    return {name: parameters[name] for name in ["dac_zero"] + [f"dac_bit{bit}" for bit in range(6)]}
 
 
 def comparator_offset(inputs, preamplifier):
