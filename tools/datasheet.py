@@ -14,6 +14,7 @@ import numpy
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import eye  # noqa: E402
 import prbs  # noqa: E402
+import wrdata  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
@@ -32,23 +33,10 @@ class DataError(Exception):
 
 def read_table(path, columns):
     """Rows of numbers from an ngspice wrdata file, exactly `columns` to a row."""
-    path = Path(path)
-    if not path.is_file():
-        raise DataError(f"{path}: no such file")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise DataError(f"{path}:{number}: not a row of numbers: {line[:60]!r}") from None
-        if len(values) != columns:
-            raise DataError(f"{path}:{number}: {len(values)} columns where {columns} are expected")
-        if not all(map(math.isfinite, values)):
-            raise DataError(f"{path}:{number}: a value is not finite")
-        rows.append(values)
+    try:
+        rows = wrdata.read_rows(path, (columns,))
+    except wrdata.WrdataError as error:
+        raise DataError(str(error)) from None
     if len(rows) < 3:
         raise DataError(f"{path}: {len(rows)} rows, too few for a curve")
     table = numpy.array(rows)

@@ -1,7 +1,6 @@
 """Eye opening, bit errors and latency of the system bench's differential output."""
 
 import argparse
-import math
 import sys
 from pathlib import Path
 
@@ -9,6 +8,7 @@ import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import prbs  # noqa: E402
+import wrdata  # noqa: E402
 
 PHASES = 64
 
@@ -19,21 +19,10 @@ class MeasurementError(Exception):
 
 def read_record(path):
     """Columns time, OUTP - OUTN and DONE from an ngspice wrdata file."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no such file")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise MeasurementError(f"{path}:{number}: not a row of numbers: {line[:60]!r}") from None
-        if len(values) not in (4, 6) or not all(map(math.isfinite, values)):
-            raise MeasurementError(f"{path}:{number}: expected time, value pairs for OUTP - OUTN and DONE")
-        rows.append((values[0], values[1], values[3]))
+    try:
+        rows = [(values[0], values[1], values[3]) for values in wrdata.read_rows(path, (4, 6))]
+    except wrdata.WrdataError as error:
+        raise MeasurementError(str(error)) from None
     if len(rows) < 2:
         raise MeasurementError(f"{path}: too few rows")
     record = numpy.array(rows)

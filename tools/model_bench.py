@@ -10,6 +10,9 @@ from pathlib import Path
 
 import numpy
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import wrdata  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
@@ -49,26 +52,18 @@ def photodiode(fixture):
 
 def read_wrdata(path, vectors, complex_values):
     """Scale and vectors of an ngspice wrdata file, as an array of rows."""
-    path = Path(path)
-    if not path.is_file():
-        raise ModelError(f"{path}: no such file")
     width = 3 if complex_values else 2
+    try:
+        table = wrdata.read_rows(path, (width * vectors,))
+    except wrdata.WrdataError as error:
+        raise ModelError(str(error)) from None
     rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise ModelError(f"{path}:{number}: not a row of numbers") from None
-        if len(values) != width * vectors or not all(map(math.isfinite, values)):
-            raise ModelError(f"{path}:{number}: expected {vectors} vectors of {width} columns")
+    for number, values in enumerate(table, 1):
         scale = values[0]
         row = [scale]
         for k in range(vectors):
             if values[width * k] != scale:
-                raise ModelError(f"{path}:{number}: scales differ")
+                raise ModelError(f"{path}: row {number}: scales differ")
             if complex_values:
                 row.append(complex(values[width * k + 1], values[width * k + 2]))
             else:
