@@ -7,6 +7,8 @@ Transimpedance Amplifiers for Optical Link Applications" (Section III, Input Sta
 to npn13G2. A single-ended-to-differential converter compares it against a full-scale replica, and
 a cascode CML buffer drives the pads. At start-up, with the photodiode dark, a successive-approximation
 search in SystemVerilog sets a 6-bit DC balance DAC, judged by a latched comparator on the outputs.
+A real-number SystemVerilog model of the chain, fitted from block simulations at each corner,
+carries the records too long for transistor runs. doc/datasheet.md is the datasheet.
 
 ```
  photodiode + bond wire (testbench)                        VCC 2.5 V
@@ -23,14 +25,17 @@ buffer and the comparator stay hand-written schematics with estimated wire loads
 ## Results
 
 Every figure below comes from the CI run named under CI time (`bash .ci/run` on a clean clone of
-commit bccff1b), at the five locked corners. The input stage and the converter are simulated from
+commit 8140df7), at the five locked corners. The input stage and the converter are simulated from
 their extracted layouts (Magic's extraction of the GDS that `make` draws, capacitance only), and
 the bias block, DAC, buffer, comparator and kit cells from their schematics with estimated wire
 loads. signoff labels these rows "on the schematic" because part of the netlist is a schematic;
-its run folders hold the extracted netlists (see the `tool:` line in `signoff/pending`). Where a
-row runs over mismatch samples, the cell holds the worst sample at that corner, and for the rows
-with a three-sigma statistic the binding side of mean ± 3σ (comparator 20 samples, DAC reach 50).
-The function rows count bit errors over the last 254 bits of PRBS7 after start-up and trim.
+its run folders hold the extracted netlists (see the `tool:` line in `signoff/pending`). The
+model rows judge the real-number model, fitted on that same netlist at each corner; the logic
+rows judge the RTL in Icarus; the flow rows judge the routed trim logic. Where a row runs over
+mismatch samples, the cell holds the worst sample at that corner, and for the rows with a
+three-sigma statistic the binding side of mean ± 3σ (comparator 20 samples, DAC reach 50). The
+function rows count bit errors over the last 254 bits of PRBS7 after start-up and trim.
+doc/datasheet.md holds the same table with the netlist and testbench of each row.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -38,8 +43,8 @@ The function rows count bit errors over the last 254 bits of PRBS7 after start-u
 | bandwidth | ≥ 15 GHz | 23.89 | 19.94 | 18.49 | 30.95 | 27.93 |
 | peaking | ≤ 2 dB | 1.158 | 0.9906 | 1.058 | 1.264 | 1.372 |
 | input_noise | ≤ 3 uA | 1.817 | 1.717 | 2.004 | 1.649 | 2.028 |
-| offset_trimmed | ≤ 8 mV | 3.298 | 2.644 | 4.21 | 2.945 | 4.495 |
-| eye_opening | ≥ 70 % | 82.6 | 95.69 | 96.78 | 85.89 | 83.38 |
+| offset_trimmed | ≤ 8 mV | 3.297 | 2.643 | 4.209 | 2.962 | 4.495 |
+| eye_opening | ≥ 70 % | 82.6 | 95.69 | 96.78 | 85.9 | 83.38 |
 | power | ≤ 110 mW | 97.54 | – | – | – | – |
 | offset_untrimmed | reported | 42.27 | 26.07 | 35.1 | 54.27 | 64.19 |
 | bandwidth_stretch | ≥ 20 GHz (stretch) | 23.89 | 19.94 | 18.49 | 30.95 | 27.93 |
@@ -48,15 +53,21 @@ The function rows count bit errors over the last 254 bits of PRBS7 after start-u
 | function | ≤ 0 | 0 | 0 | 0 | 0 | 0 |
 | loop_stability | ≥ 45 deg | 57.69 | 58.88 | 60.05 | 56.3 | 56.81 |
 | collector_emitter | ≤ 1.5 V | 1.419 | 1.436 | 1.459 | 1.424 | 1.493 |
+| model_bandwidth | ≤ 10 % | 5.523 | 5.581 | 6.239 | 3.336 | 4.555 |
+| logic_bench | ≤ 0 | 0 | – | – | – | – |
+| logic_reset | ≤ 0 | 0 | – | – | – | – |
+| flow_routing | ≤ 0 | 0 | – | – | – | – |
+| flow_setup | ≥ 0 ns | 0.1456 | – | – | – | – |
+| flow_hold | ≥ 0 ns | 0.1252 | – | – | – | – |
 | collector_emitter_low_supply | ≤ 1.5 V | 1.283 | 1.313 | 1.296 | 1.283 | 1.327 |
 | lv_terminals | ≤ 1.32 V | 1.182 | 1.063 | 1.064 | 1.313 | 1.3 |
 | lv_terminals_ramp | ≤ 1.32 V | – | – | – | 1.303 | 1.301 |
 | collector_emitter_ramp | ≤ 1.5 V | – | – | – | 1.65 | 1.699 |
 | startup_ringing | ≤ 1 mV | 0.3238 | 0.4044 | 0.3538 | 0.2908 | 0.3316 |
 | lv_terminals_strobing | ≤ 1.32 V | 1.144 | 1.067 | 1.044 | 1.283 | 1.281 |
-| dark_offset_typical | ≤ 8 mV | 1.942 | – | – | – | – |
-| offset_trimmed_typical | ≤ 8 mV | 1.931 | – | – | – | – |
-| dark_offset | ≤ 8 mV | 1.942 | 1.628 | 1.357 | 0.1193 | 1.866 |
+| dark_offset_typical | ≤ 8 mV | 1.938 | – | – | – | – |
+| offset_trimmed_typical | ≤ 8 mV | 1.932 | – | – | – | – |
+| dark_offset | ≤ 8 mV | 1.938 | 1.627 | 1.354 | 0.1108 | 1.854 |
 | comparator_offset | ≤ 3.5 mV | 2.113 | – | – | – | – |
 | comparator_vbc | ≤ 0.4 V | 0.3249 | 0.3416 | 0.3451 | 0.306 | 0.309 |
 | dac_range | ≥ 100 mV | 151.2 | 108.9 | 146.6 | 161 | 187.7 |
@@ -67,21 +78,23 @@ The function rows count bit errors over the last 254 bits of PRBS7 after start-u
 | lowfreq_droop | ≤ 1 dB | – | – | 0 | – | – |
 | trim_temperature_drift | ≤ 4.5 mV | – | 4.073 | – | 4.308 | – |
 | dac_reach | ≥ 6 mV | 38.1 | 28.09 | 38.25 | 36.02 | 39.63 |
+| model_own_bandwidth | ≥ 15 GHz | 22.57 | 18.83 | 17.33 | 29.92 | 26.66 |
 
-Every binding row of the specification that is built is met at every corner, with the core
-extracted: transimpedance, bandwidth, peaking, input noise, offset after trim over 10 samples,
-eye opening and power. The stretch bandwidth of 20 GHz is missed at ss_cold and ss_hot and the
-stretch noise of 2 µA at ss_hot and ff_hot. The rows of the real-number model, the logic bench and
-the OpenROAD flow are not built yet.
+Every binding row of the specification is met at every corner, with the core extracted:
+transimpedance, bandwidth, peaking, input noise, offset after trim over 10 samples, eye opening
+and power. So are the model's agreement with the transistors, the logic bench, the reset test and
+the three flow rows. The stretch bandwidth of 20 GHz is missed at ss_cold and ss_hot and the
+stretch noise of 2 µA at ss_hot and ff_hot.
 
 ## Open items
 
 Each open item stands in `signoff/pending` with its reason, and `make check` prints that list
-first. Besides the real-number model, the logic bench and the OpenROAD flow, which are not built
-yet, one project row is missed: the converter's reference-side units reach 1.65 to 1.70 V Vce for
-a few nanoseconds when VCC comes up well before IREF (`collector_emitter_ramp`, four attempts
+first. One project row is missed: the converter's reference-side units reach 1.65 to 1.70 V Vce
+for a few nanoseconds when VCC comes up well before IREF (`collector_emitter_ramp`, four attempts
 recorded in the pending list). The stretch rows of 20 GHz and 2 µA, and the stretch allocations of
-the input stage and the converter, are missed at some corners, as the table shows.
+the input stage and the converter, are missed at some corners, as the table shows. The group
+delay misses the architecture's ±5 ps allocation to 15 GHz at ss_cold and ss_hot (see the
+datasheet); no row holds it.
 
 ## Building and checking
 
@@ -94,29 +107,89 @@ make check    # measurement tests, then signoff/pending, then signoff on each co
 
 On a fresh machine, `.ci/run` installs the packages that these use (make, patch, pytest, NumPy)
 and then runs `make check`, which is the test command. The machine must also carry ngspice 45,
-Icarus Verilog, KLayout, Magic and Netgen, the ihp-sg13g2 kit under `$PDK_ROOT`, and `signoff`.
+Icarus Verilog, KLayout, Magic, Netgen, OpenROAD and Yosys, OpenROAD-flow-scripts under
+`$FLOW_HOME` (default /opt/orfs/flow) with its ihp-sg13g2 platform, the ihp-sg13g2 kit under
+`$PDK_ROOT`, and `signoff`. `.ci/run` stops if any of them is missing.
 
 `signoff` is the project's sign-off tool and is needed to run the checks. It draws nothing: it runs
 DRC, LVS and extraction on the drawn blocks (`signoff/itia.toml`, `signoff/converter.toml`),
-simulates every testbench of `signoff/tia.toml` at each corner and mismatch sample, holds each
-figure to its row, and ends with a verdict. Only SIGNOFF PASS is signed off. The two drawn blocks
-end SIGNOFF PASS on their own. The whole circuit ends SIGNOFF OPEN, which means that every failed
-item stands in `signoff/pending` with its reason.
+simulates every testbench of `signoff/tia.toml` at each corner and mismatch sample, runs the
+model, logic and flow benches, plants the faults, holds each figure to its row, and ends with a
+verdict. Only SIGNOFF PASS is signed off. The two drawn blocks end SIGNOFF PASS on their own. The
+whole circuit ends SIGNOFF OPEN, which means that every failed item stands in `signoff/pending`
+with its reason.
 
-`make crossed` runs each block's shortest testbench at six corners that cross process, supply,
-temperature and the passives, outside CI. The results are in `doc/crossed_corners.rst`.
+Other targets run outside CI:
+
+| Target | What it does | Results |
+|---|---|---|
+| `make crossed` | each block's shortest testbench at six corners that cross process, supply, temperature and the passives | doc/crossed_corners.rst |
+| `make model-records` | PRBS31 eye (65,536 bits) and offset after trim over the DAC's whole reach, on the model fitted at each corner | doc/model_records.md |
+| `make datasheet` | the datasheet's curves and table of rows from the last `signoff run signoff/tia.toml`; needs matplotlib (`python3 -m pip install matplotlib`) | doc/*.png, doc/rows.md |
+| `make logic` | the logic bench and the reset test, given a fitted parameter file in `LOGIC_PARAMETERS` | build/logic |
+| `make flow` | trim_sar through the kit's stock OpenROAD flow, as the flow bench runs it | build/flow |
 
 | Path | Contents |
 |---|---|
 | cells/ | one block a file (bias, itia, inductor, converter, dac, buffer, comparator) and the top level tia |
 | layout/ | itia.py and converter.py, one klayout.db script a drawn block |
 | rtl/ | trim_sar.sv and its d_cosim wrapper |
+| model/ | tia_model.sv, the real-number model, and its swept-tone, PRBS31 and trim-sweep testbenches |
+| flow/ | the OpenROAD flow script of trim_sar, its configuration and SDC |
 | bench/ | ngspice testbenches on one fixture, and files generated by tools/ |
-| tools/ | eye and noise measurements, PRBS7, probe and thermal-hold generators |
-| tests/ | tests of the measurements and generators, and planted faults under tests/faults/ |
+| tools/ | eye, noise and flow-report measurements, the model fit and records, the datasheet, PRBS7, probe and thermal-hold generators |
+| tests/ | tests of the measurements and generators, the logic bench and reset test under tests/logic/, and planted faults under tests/faults/ |
 | signoff/ | the locked limits, one configuration for the whole circuit and one for each drawn block, and the pending list |
 | crossed/ | the configuration of the crossed corners |
-| doc/ | design review, DC levels, crossed corners, layout pictures, and notes on design failures |
+| doc/ | datasheet, design review, DC levels, crossed corners, model records, pictures, and notes on design failures |
+
+## Real-number model
+
+`model/tia_model.sv` follows the chain block by block. The photodiode and bond wire are the
+current transfer ratio of equation (1) of the InP reference, with R_in for the stage's input
+impedance. The input stage is a transimpedance with two poles and a zero, the converter and the
+buffer are a gain with one pole each, the DAC adds a weight for each set bit at the converter's
+collectors, and the comparator adds its offset and decides on the strobe's rising edge. At start
+the model turns each transfer function into a digital filter by the bilinear transform and then
+steps them all with a fixed time step. It runs in Icarus.
+
+The model testbench (`tools/model_bench.py` with `bench/model_chain.spice`) fits every parameter
+at the corner that signoff gives, from one run of the whole chain on the same netlist as the
+other testbenches. The AC sweep at the operating point, at code 100000, gives each stage's own
+response in place: the current into IN through a zero-volt source, node T, the converter's
+output and OUTP − OUTN. R_in is the value for which equation (1) best matches the simulated
+current transfer from 1 to 40 GHz, and the stages are fitted by a rational least-squares fit over
+the same band. The DAC's bits come from seven operating points near the balance code, and the
+comparator's offset from a DC sweep of a second comparator at the outputs' common mode. The
+photodiode values are read from the testbench fixture. The testbench then simulates the model's
+own response to swept photocurrent tones in Icarus and prints the bandwidth error against the
+chain's AC bandwidth at that corner (`model_bandwidth`, 3.3 % to 6.2 %) and the model's own
+bandwidth (`model_own_bandwidth`, which the RF-length fault must fail).
+
+The model is at most 6.2 % low, mostly because the stage's input impedance runs from 19 ohm at
+1 GHz to 54 ohm near 25 GHz, where equation (1) takes it constant (see doc/notes).
+
+## Trim logic
+
+`rtl/trim_sar.sv` releases the search two clocks after RST_N rises, waits 16 clocks for the
+replica filter, and then tries each bit from the MSB: three clocks of settling, one clock of
+strobe, and the decision taken one clock after the strobe falls. DONE rises 48 clocks (96 ns) after
+the release, and the code and the strobe then freeze. The extra clock after the strobe is there
+because the loop through the strobe buffer, the comparator and the decision buffer takes about
+2.7 ns at the slow corner, more than one period (see doc/notes).
+
+The logic bench (`tests/logic/trim_sar_bench.sv`) runs trim_sar around the model, fitted at tt, in
+49 searches: chosen offsets on both ends of the reach, on the MSB boundary and past the ends, 30
+seeded random offsets, and six searches cut by a reset at chosen clocks. It checks the wait, the
+first strobe at clock 21, the bit order and each trial code, the one-clock strobe, the decision
+two clocks after it, DONE, the final code within half a code of the ideal, and the frozen code
+and quiet strobe after DONE while the offset swings. The reset test (`tests/logic/trim_sar_reset.sv`)
+starts trim_sar with unknown flops and checks every output for X or Z after reset, with the clock
+stopped, running or unknown. Both print into the `logic` bench.
+
+`flow/run.sh` takes trim_sar through the kit's stock OpenROAD flow at 500 MHz with the slow and
+fast libraries (CORNERS slow fast) and a 5 % derate, and `tools/flow_figures.py` reads route
+violations and the worst setup and hold slack from the flow's own reports.
 
 ## Layout
 
@@ -134,13 +207,16 @@ The generated probe and thermal-hold files take the device names from the extrac
 
 ![input stage](doc/itia-layout.png) ![converter](doc/converter-layout.png)
 
-Three faults are planted as patches under tests/faults/ and must be caught by CI:
+Four faults are planted as patches under tests/faults/ and must be caught by CI. The RF-length
+fault is planted twice, once for the transistors' bandwidth and once for the model's own.
 
-| Fault | Caught by |
+| Fault | Caught by, in the CI run below |
 |---|---|
-| feedback resistor drawn at twice its length, in schematic and layout | `bandwidth` (ss_hot) |
-| comparator inputs swapped, so the trim runs the wrong way | `offset_trimmed_typical` (one nominal trim at tt) |
+| feedback resistor drawn at twice its length, in schematic and layout | `bandwidth`, 12.1 GHz at ss_hot |
+| the same, through the model fitted on the patched netlist | `model_own_bandwidth`, 11.6 GHz at ss_hot |
+| comparator inputs swapped, so the trim runs the wrong way | `offset_trimmed_typical`, 74.8 mV at tt |
 | via missing from the converter's reference filter resistor to REFF | LVS of `signoff/converter.toml` |
+| trim search keeps every trial bit whatever the comparator says | `logic_bench`, 118 failed checks |
 
 ## What changed from the InP design
 
@@ -169,46 +245,60 @@ Three faults are planted as patches under tests/faults/ and must be caught by CI
 
 ## CI time
 
-The tables above, and the DC levels in doc/, come from one CI run: `bash .ci/run` on a clean
-clone of commit bccff1b next to a read-only copy of ../shared, with CI=true and an empty HOME, on
-an 8-core machine, on 2026-12-20. It ended SIGNOFF PASS for `signoff/itia.toml` and
-`signoff/converter.toml` and SIGNOFF OPEN for `signoff/tia.toml`, with every planted fault caught.
-It took 13 minutes 57 seconds of wall time and 103.6 CPU-minutes (6160 s user and 56 s system, from
-`/usr/bin/time`), against the 30-minute aim and the 120-CPU-minute limit. Later commits change
-documents only. Two earlier clean-clone runs, of f894827 and dd206bc, ended the same way in 13 min
-21 s and 98.6 CPU-minutes and in 13 min 59 s and 103.8 CPU-minutes.
+The tables above and the datasheet come from one CI run: `bash .ci/run` on a clean clone of
+commit 8140df7 next to a read-only copy of ../shared, with CI=true and an empty HOME, on an 8-core
+machine, on 2026-12-20. It ended SIGNOFF PASS for `signoff/itia.toml` and `signoff/converter.toml`
+and SIGNOFF OPEN for `signoff/tia.toml`, with `collector_emitter_ramp` its only failed item and
+every planted fault caught. It took 14 minutes 17 seconds of wall time and 104.0 CPU-minutes
+(6168 s user and 74 s system, from `/usr/bin/time`), against the 30-minute aim and the
+120-CPU-minute limit. Later commits change documents only. doc/dc_levels.rst was written from
+the stress testbench of the earlier run of bccff1b; no cell has changed since, and this run gives
+the same levels.
 
 Each simulation runs on one thread, so the summed run time of a bench below is close to its CPU
-time. The last column is when the bench's last run ended, counted from the first run's start of
-`signoff/tia.toml`. Run times are read from the file times of each run folder. The two drawn
-blocks' configurations took under a minute together before it (DRC 7 and 8 s, LVS and extraction
-1 s each, block testbench 4 s, layout fault 4 s).
+time. The flow runs OpenROAD on two threads (1.3 minutes of wall time, about 1.8 CPU-minutes when
+run alone). The last column is when the bench's last run ended, counted from the first run's
+start of `signoff/tia.toml`. Run times are read from the file times of each run folder. The two
+drawn blocks' configurations took under a minute together before it (DRC 6 s each, LVS and
+extraction 1 s each, block testbench 3 and 4 s, layout fault 4 s).
 
 | Bench | Runs | Summed run time (min) | Longest run (min) | Done after (min) |
 |---|---|---|---|---|
 | ac | 5 | 0.6 | 0.2 | 0.2 |
-| buffer_block | 5 | 0.0 | 0.0 | 9.4 |
-| comparator | 25 | 7.6 | 0.4 | 9.4 |
-| converter_block | 5 | 0.2 | 0.1 | 9.4 |
-| dac_reach | 250 | 14.8 | 0.1 | 12.6 |
-| dac_sweep | 5 | 0.8 | 0.3 | 9.5 |
-| droop | 1 | 0.8 | 0.8 | 10.2 |
-| fault: comparator_swapped | 2 | 1.0 | 0.5 | 13.2 |
-| fault: rf_double_length | 6 | 0.9 | 0.3 | 13.0 |
-| itia_block | 5 | 0.2 | 0.1 | 9.4 |
-| noise | 5 | 0.5 | 0.1 | 0.2 |
-| ramp | 2 | 3.1 | 1.6 | 9.1 |
-| stab | 5 | 0.8 | 0.2 | 4.3 |
-| startup | 5 | 1.2 | 0.3 | 8.0 |
-| stress | 15 | 18.0 | 1.4 | 8.7 |
-| system | 5 | 12.8 | 2.6 | 6.2 |
-| trim | 51 | 29.0 | 0.7 | 8.7 |
-| trim_drift | 20 | 9.7 | 0.6 | 10.9 |
+| buffer_block | 5 | 0.0 | 0.0 | 10.0 |
+| comparator | 25 | 5.7 | 0.3 | 10.0 |
+| converter_block | 5 | 0.2 | 0.0 | 10.0 |
+| dac_reach | 250 | 11.5 | 0.1 | 12.4 |
+| dac_sweep | 5 | 0.6 | 0.2 | 10.1 |
+| droop | 1 | 0.6 | 0.6 | 10.6 |
+| fault: comparator_swapped | 2 | 1.0 | 0.5 | 13.0 |
+| fault: rf_double_length | 6 | 0.9 | 0.4 | 12.9 |
+| fault: rf_double_length_model | 6 | 2.7 | 1.0 | 13.5 |
+| fault: sar_keeps_every_bit | 2 | 1.4 | 0.7 | 13.2 |
+| flow | 1 | 1.3 | 1.3 | 8.2 |
+| itia_block | 5 | 0.1 | 0.0 | 10.0 |
+| logic | 1 | 0.8 | 0.8 | 7.7 |
+| model | 5 | 2.4 | 0.6 | 7.3 |
+| noise | 5 | 0.4 | 0.1 | 0.2 |
+| ramp | 2 | 2.3 | 1.3 | 9.7 |
+| stab | 5 | 0.9 | 0.2 | 4.8 |
+| startup | 5 | 0.9 | 0.2 | 8.9 |
+| stress | 15 | 16.8 | 1.3 | 9.3 |
+| system | 5 | 13.7 | 2.8 | 7.0 |
+| trim | 51 | 32.9 | 0.9 | 9.6 |
+| trim_drift | 20 | 7.2 | 0.5 | 11.1 |
 
-The trim bench (51 runs, each a 102 ns transient with the logic in Icarus) and the stress bench
-(three codes in each of 15 runs) cost most. Four things brought the run down from 280 CPU-minutes:
-ending the start-up ringing, step ceilings fitted to each transient with ngspice's default
-truncation-error tolerance where XSPICE devices had cut it, a binary search of the comparator's
-threshold in place of a slow ramp, and operating points that go straight to gmin stepping where
-the direct Newton attempt never converges. The swapped-comparator fault now fails a nominal trim
-row at tt instead of rerunning the system bench.
+The trim testbench (51 runs, each a 114 ns transient with the logic in Icarus) and the stress
+testbench (three codes in each of 15 runs) cost most. The model, logic and flow benches, their two
+faults and the trim transient's extra 12 ns add about 13 minutes of summed run time to the run of
+bccff1b, yet the whole run's CPU time stayed near 104 minutes. The test suite now runs NumPy on
+one thread (set in the Makefile, and inherited by the measurement scripts that signoff runs); on
+its own that took the tests from 2.1 to 0.3 CPU-minutes here, because NumPy had started a thread
+for every core. The rest is run-to-run spread: the same benches took 1 to 3 minutes less here
+than in the run of bccff1b (dac_reach 11.5 against 14.8 minutes).
+
+Earlier, four things brought the run down from 280 CPU-minutes: ending the start-up ringing, step ceilings fitted to each transient with ngspice's
+default truncation-error tolerance where XSPICE devices had cut it, a binary search of the
+comparator's threshold in place of a slow ramp, and operating points that go straight to gmin
+stepping where the direct Newton attempt never converges. The swapped-comparator fault fails a
+nominal trim row at tt instead of rerunning the system bench.
