@@ -23,6 +23,13 @@ xmh1 ih_itia phd vcc vcc sg13_hv_pmos w=40u l=1u ng=4 as=6.8e-12 ad=6.8e-12 ps=4
 xmh2 ih_conv phd vcc vcc sg13_hv_pmos w=40u l=1u ng=4 as=6.8e-12 ad=6.8e-12 ps=43u pd=43u
 xmh3 pa phd vcc vcc sg13_hv_pmos w=40u l=1u ng=4 as=6.8e-12 ad=6.8e-12 ps=43u pd=43u   $ feeds the delta Vbe stage below
 
+* power-up kick of the converter's tail gate
+* I_H rises only in the last part of a fast VCC ramp, and it then took about 10 ns to charge the
+* converter's 1 pF tail gate. Meanwhile the converter's emitters followed T and REF with almost
+* no current, so its collectors sat at VCC and its devices saw 1.70 V at ff_hot. The capacitor
+* from VCC charges the gate as VCC rises; at a slow ramp the mirror keeps up by itself.
+xckick vcc ih_conv cap_cmim w=25.8u l=25.8u   $ 1 pF, about the gate's own capacitance
+
 * DAC full scale, delta Vbe over R
 * Counted in DAC steps at a fixed feed, the untrimmed offset grows 1.43 to 1.54 times from -10
 * to 100 C, so the DAC's current must grow with it or a trim made at one end fails at the other.
@@ -41,6 +48,7 @@ xqpb6 pc pa pe gnd npn13G2 Nx=1
 xqpb7 pc pa pe gnd npn13G2 Nx=1
 xrpe pe gnd gnd rppd w=2u l=22u b=0   $ 2.9 kohm, 72 mV of delta Vbe gives 25 uA at tt
 xrpc pp pc gnd rppd w=1u l=50u b=0   $ 13 kohm keeps Vce of the sparse side under 1.3 V at ff
+xcpc pc gnd cap_cmim w=18.3u l=18.3u   $ 0.5 pF, holds pc back while the diode pp follows a fast VCC ramp
 xmpp pp pp vcc vcc sg13_hv_pmos w=10u l=1u ng=1 as=1.7e-12 ad=1.7e-12 ps=10.8u pd=10.8u   $ diode at the other mirrors' density
 xmpd ib_dac pp vcc vcc sg13_hv_pmos w=48u l=1u ng=4 as=8.2e-12 ad=8.2e-12 ps=52u pd=52u   $ 4.8 times, 120 uA at tt
 xmns ib_dac iref gnd gnd sg13_hv_nmos w=2u l=1u ng=1 as=0.34e-12 ad=0.34e-12 ps=4.9u pd=4.9u   $ 0.2 of IREF taken off, 100 uA left at tt

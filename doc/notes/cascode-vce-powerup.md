@@ -27,3 +27,31 @@ PMOS at a quarter of the gate area, to bring I_H up sooner, gave 1.722 V. Neithe
 tail gate's charge time is therefore not what sets the peak. With the full-scale replica in, the
 ramp testbench reads 1.651 V at ff_cold and 1.704 V at ff_hot on the converter's reference-side
 units, and the row stays on the pending list with these attempts.
+
+A probe of the converter during the ramp at ff_hot showed the mechanism. T and REF reach 1.6 V
+by the time VCC reaches 2.625 V (11 ns), but the tail gate is still at 0.3 V: I_H only starts once
+VCC passes two Vbe, and it then charges the gate of about 1 pF for another 10 ns. As the tail
+current starts, the emitters drop to T minus one Vbe while the collectors, carrying almost no
+current, are still at VCC, so Vce(ref) = VCC - T + Vbe reaches 1.70 V at 13.5 ns. A faster mirror
+alone could not help, because I_H itself arrives late. A 1 pF capacitor from VCC to the tail gate
+(in the bias block) now charges the gate as VCC rises. It gave 1.31 V at that device; 2 pF gave
+1.23 V but drove the tail current so far past its final value that the signal device's Vbc reached
+0.73 V forward, so 1 pF was kept.
+
+With the converter fixed, the worst device at ff_cold became the bias block's delta-Vbe stage
+(xqpb0), 1.650 V before and 1.659 V after: its collector follows the PMOS diode pp, which rides up
+with VCC through its gate capacitance faster than the stage's 20 uA can pull it down. A 0.5 pF
+capacitor from its collector to ground holds the collector back; the device then stays at its
+steady 1.24 V. 1 pF did the same but raised lv_terminals_ramp from 1.3024 to 1.3068 V, against
+1.3053 V with 0.5 pF.
+
+The ramp testbench then reads 1.37 V at ff_hot and 1.58 V at ff_cold. The worst device at ff_cold
+is now a common-emitter device of the input stage (Q3/Q4, on the tap), about 8.5 ns into the ramp
+while VCC passes 2.0 V. T is already near its two-Vbe level, while IN, one Vbe below T through Q6
+and RF, is still 47 mV short of its final level. The common-emitter pair's current, and with it the
+tap's drop, is therefore about a sixth of its final value, and the tap sits close to T. The fixed
+part of the tap's drop comes from a sink of six times the reference current, which is absent with
+IREF late. A 0.25 pF or 0.4 pF kick on the input stage's I_H gate made it worse (1.594 and
+1.604 V). Holding the tap needs a tap sink that exists before IREF, which changes the drawn input
+stage or the tap window that R3 fixed, and was not attempted here. The row stays on the pending
+list with these attempts.
