@@ -160,7 +160,9 @@ needed one, and its CI run was read for time. These cases came from that reading
      - medium
      - Cascode base fed from VCC through a resistor; a comparator of four low-swing stages with its
        latch on a rail below VDD_LOGIC; the boundary buffers between rails 20 mV inside the logic
-       supply and the DAC gate lines pulled off both rails.
+       supply and the DAC gate lines pulled off both rails. Later a capacitor from VCC to the
+       converter's tail gate and one on the delta-Vbe stage's collector, for fast ramps. The input
+       stage's common-emitter pair still reaches 1.58 V at ff_cold with IREF late (pending).
      - ``startup_ringing``, ``collector_emitter_ramp``, ``comparator_vbc``,
        ``lv_terminals``, ``lv_terminals_ramp``, ``lv_terminals_strobing``.
    * - R19
