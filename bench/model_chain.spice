@@ -29,6 +29,11 @@ rsrcn srcn cinn 25
 xcmp cinp cinn 0 cdec vcc vdd_logic 0 ibcmp comparator
 ccdec cdec 0 2f
 
+* The DC sweeps start each point from the last; at ss_hot the code steps stalled in the headroom
+* current's diodes with the default limits, as some dac_reach samples do.
+.option itl1=300 itl2=300
+.nodeset v(xdut.xbias.hd1)=0.8 v(xdut.xbias.hd2)=1.6
+
 .control
 op
 
