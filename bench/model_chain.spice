@@ -7,15 +7,13 @@ vstrobe strobe 0 0
 cdec dec 0 2f
 iph 0 pdj dc 0 ac 1
 
-* code pins from one index, codes near the balance point where the search decides:
-* 100000, 011111, then 100000 with each of bits 0 to 4 set as well
-vindex index 0 0
-bcode0 code0 0 v = {vdd_logic}*(abs(v(index) - 1) < 0.5 || abs(v(index) - 2) < 0.5)
-bcode1 code1 0 v = {vdd_logic}*(abs(v(index) - 1) < 0.5 || abs(v(index) - 3) < 0.5)
-bcode2 code2 0 v = {vdd_logic}*(abs(v(index) - 1) < 0.5 || abs(v(index) - 4) < 0.5)
-bcode3 code3 0 v = {vdd_logic}*(abs(v(index) - 1) < 0.5 || abs(v(index) - 5) < 0.5)
-bcode4 code4 0 v = {vdd_logic}*(abs(v(index) - 1) < 0.5 || abs(v(index) - 6) < 0.5)
-bcode5 code5 0 v = {vdd_logic}*(abs(v(index) - 1) > 0.5)
+* code pins, set by alter in the control block
+vcode0 code0 0 0
+vcode1 code1 0 0
+vcode2 code2 0 0
+vcode3 code3 0 0
+vcode4 code4 0 0
+vcode5 code5 0 {vdd_logic}
 
 * a second comparator, driven at the chain's output common mode through 25 ohm
 * Its preamplifier's last stage is read with the latch precharged; the latch's own
@@ -29,9 +27,10 @@ rsrcn srcn cinn 25
 xcmp cinp cinn 0 cdec vcc vdd_logic 0 ibcmp comparator
 ccdec cdec 0 2f
 
-* The DC sweeps start each point from the last; at ss_hot the code steps stalled in the headroom
-* current's diodes with the default limits, as some dac_reach samples do.
-.option itl1=300 itl2=300
+* Each DAC code gets an operating point of its own. A DC sweep over the codes, each point started
+* from the last, stalled in the headroom current's diodes at ss_hot. As in the dac_reach testbench,
+* the operating points go straight to gmin stepping from a guess on those diodes.
+.option itl1=300 noopiter
 .nodeset v(xdut.xbias.hd1)=0.8 v(xdut.xbias.hd2)=1.6
 
 .control
@@ -51,13 +50,52 @@ let v_conv = v(xdut.mp) - v(xdut.mn)
 let v_out = v(outp) - v(outn)
 wrdata model_ac.txt v(in) i_stage v_t v_conv v_out
 
-* DAC near balance
-dc vindex 0 6 1
-let v_out = v(outp) - v(outn)
-wrdata model_dac.txt v_out
-
-* comparator preamplifier around zero input
+* comparator preamplifier around zero input, at code 100000
 dc vdiff -2m 2m 0.5m
 let v_pre = v(xcmp.o4p) - v(xcmp.o4n)
 wrdata model_cmp.txt v_pre
+
+* DAC near balance: 100000, 011111, then 100000 with each of bits 0 to 4 set as well
+let logic_high = v(vdd_logic)[0]
+set high = "$&logic_high"
+op
+let dac_level_0 = v(outp) - v(outn)
+print dac_level_0
+alter vcode5 dc = 0
+alter vcode0 dc = $high
+alter vcode1 dc = $high
+alter vcode2 dc = $high
+alter vcode3 dc = $high
+alter vcode4 dc = $high
+op
+let dac_level_1 = v(outp) - v(outn)
+print dac_level_1
+alter vcode5 dc = $high
+alter vcode1 dc = 0
+alter vcode2 dc = 0
+alter vcode3 dc = 0
+alter vcode4 dc = 0
+op
+let dac_level_2 = v(outp) - v(outn)
+print dac_level_2
+alter vcode0 dc = 0
+alter vcode1 dc = $high
+op
+let dac_level_3 = v(outp) - v(outn)
+print dac_level_3
+alter vcode1 dc = 0
+alter vcode2 dc = $high
+op
+let dac_level_4 = v(outp) - v(outn)
+print dac_level_4
+alter vcode2 dc = 0
+alter vcode3 dc = $high
+op
+let dac_level_5 = v(outp) - v(outn)
+print dac_level_5
+alter vcode3 dc = 0
+alter vcode4 dc = $high
+op
+let dac_level_6 = v(outp) - v(outn)
+print dac_level_6
 .endc

@@ -157,3 +157,18 @@ def test_prbs31_eye_of_one_pole_in_either_polarity(tmp_path, conv_gain):
     figures = eye(tmp_path, flat_chain(conv_wp=math.log(4) / 40e-12, conv_gain=conv_gain))
     assert figures["eye_pct"] == pytest.approx(66.7, abs=1.0)
     assert figures["swing_mv"] == pytest.approx(0.75 * 100e-6 * 450 * 1e3, rel=0.03)
+
+
+def test_dac_levels_are_read_from_the_log_and_a_missing_one_fails():
+    log = "".join(f"dac_level_{index} = {0.01 * index:.6e}\n" for index in range(7))
+    assert model_bench.dac_levels(log) == pytest.approx([0.01 * index for index in range(7)])
+    with pytest.raises(model_bench.ModelError):
+        model_bench.dac_levels(log.replace("dac_level_4", "dac_level_x"))
+    with pytest.raises(model_bench.ModelError):
+        model_bench.dac_levels(log.replace("4.000000e-02", "nan?"))
+
+
+def test_an_ngspice_error_in_the_log_fails():
+    model_bench.check_log("Doing analysis at TEMP = 27\ndac_level_0 = 1e-3\n")
+    with pytest.raises(model_bench.ModelError, match="1 errors"):
+        model_bench.check_log('dac_level_0 = 1e-3\nError: no such vector "1.2\n')

@@ -214,22 +214,46 @@ def simulate(folder):
     deck = ["* model bench"] + [f".include {path}" for path in includes] + [".end"]
     Path(folder, "model_chain.sp").write_text("\n".join(deck) + "\n")
     log = run(["ngspice", "-b", "model_chain.sp"], folder, "model_chain.log")
+    check_log(log)
     match = re.search(r"^chain_bw_ghz\s*=\s*(\S+)", log, re.MULTILINE)
     if not match:
         raise ModelError("the chain deck printed no chain_bw_ghz")
-    return float(match.group(1))
+    return float(match.group(1)), dac_levels(log)
+
+
+def check_log(log):
+    """An ngspice error, such as an alter that named no vector, voids the run."""
+    errors = [line for line in log.splitlines() if line.lstrip().lower().startswith("error")]
+    if errors:
+        raise ModelError(f"ngspice reported {len(errors)} errors in model_chain.log, the first: {errors[0][:80]}")
+
+
+def dac_levels(log):
+    """OUTP - OUTN at the seven DAC codes, printed as dac_level_K = VALUE."""
+    levels = []
+    for index in range(7):
+        found = re.findall(rf"^dac_level_{index}\s*=\s*(\S+)$", log, re.MULTILINE)
+        if len(found) != 1:
+            raise ModelError(f"the chain deck printed dac_level_{index} {len(found)} times")
+        try:
+            level = float(found[0])
+        except ValueError:
+            level = math.nan
+        if not math.isfinite(level):
+            raise ModelError(f"dac_level_{index} is not a number: {found[0]!r}")
+        levels.append(level)
+    return levels
 
 
 def fit(folder):
-    chain_bw_ghz = simulate(folder)
+    chain_bw_ghz, levels = simulate(folder)
     parameters = photodiode(ROOT / "bench" / "fixture.spice")
 
     ac = read_wrdata(Path(folder, "model_ac.txt"), 5, True)
     frequency = ac[:, 0].real
     parameters.update(stage_parameters(frequency, ac[:, 2], ac[:, 3], ac[:, 4], ac[:, 5], parameters))
 
-    dac = read_wrdata(Path(folder, "model_dac.txt"), 1, False)
-    parameters.update(dac_parameters(dac[:, 1]))
+    parameters.update(dac_parameters(levels))
 
     comparator = read_wrdata(Path(folder, "model_cmp.txt"), 1, False)
     parameters["cmp_offset"] = comparator_offset(comparator[:, 0], comparator[:, 1])
