@@ -25,7 +25,7 @@ buffer and the comparator stay hand-written schematics with estimated wire loads
 ## Results
 
 Every figure below comes from the CI run named under CI time (`bash .ci/run` on a clean clone of
-commit 8140df7), at the five locked corners. The input stage and the converter are simulated from
+commit 7ba0ced), at the five locked corners. The input stage and the converter are simulated from
 their extracted layouts (Magic's extraction of the GDS that `make` draws, capacitance only), and
 the bias block, DAC, buffer, comparator and kit cells from their schematics with estimated wire
 loads. signoff labels these rows "on the schematic" because part of the netlist is a schematic;
@@ -40,45 +40,45 @@ doc/datasheet.md holds the same table with the netlist and testbench of each row
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | transimpedance | ≥ 48 dBohm | 52.84 | 50.64 | 51.47 | 54.57 | 54.17 |
-| bandwidth | ≥ 15 GHz | 23.89 | 19.94 | 18.49 | 30.95 | 27.93 |
-| peaking | ≤ 2 dB | 1.158 | 0.9906 | 1.058 | 1.264 | 1.372 |
-| input_noise | ≤ 3 uA | 1.817 | 1.717 | 2.004 | 1.649 | 2.028 |
-| offset_trimmed | ≤ 8 mV | 3.297 | 2.643 | 4.209 | 2.962 | 4.495 |
-| eye_opening | ≥ 70 % | 82.6 | 95.69 | 96.78 | 85.9 | 83.38 |
-| power | ≤ 110 mW | 97.54 | – | – | – | – |
-| offset_untrimmed | reported | 42.27 | 26.07 | 35.1 | 54.27 | 64.19 |
-| bandwidth_stretch | ≥ 20 GHz (stretch) | 23.89 | 19.94 | 18.49 | 30.95 | 27.93 |
-| input_noise_stretch | ≤ 2 uA (stretch) | 1.817 | 1.717 | 2.004 | 1.649 | 2.028 |
+| bandwidth | ≥ 15 GHz | 23.89 | 19.94 | 18.5 | 30.94 | 27.93 |
+| peaking | ≤ 2 dB | 1.176 | 1.008 | 1.078 | 1.284 | 1.393 |
+| input_noise | ≤ 3 uA | 1.819 | 1.719 | 2.007 | 1.651 | 2.031 |
+| offset_trimmed | ≤ 8 mV | 1.736 | 1.971 | 3.192 | 2.796 | 3.477 |
+| eye_opening | ≥ 70 % | 82.52 | 95.71 | 96.67 | 85.83 | 83.3 |
+| power | ≤ 110 mW | 97.55 | – | – | – | – |
+| offset_untrimmed | reported | 27.88 | 16.98 | 23.57 | 36.32 | 43.02 |
+| bandwidth_stretch | ≥ 20 GHz (stretch) | 23.89 | 19.94 | 18.5 | 30.94 | 27.93 |
+| input_noise_stretch | ≤ 2 uA (stretch) | 1.819 | 1.719 | 2.007 | 1.651 | 2.031 |
 | function_typical | ≤ 0 | 0 | – | – | – | – |
 | function | ≤ 0 | 0 | 0 | 0 | 0 | 0 |
-| loop_stability | ≥ 45 deg | 57.69 | 58.88 | 60.05 | 56.3 | 56.81 |
-| collector_emitter | ≤ 1.5 V | 1.419 | 1.436 | 1.459 | 1.424 | 1.493 |
-| model_bandwidth | ≤ 10 % | 5.523 | 5.581 | 6.239 | 3.336 | 4.555 |
+| loop_stability | ≥ 45 deg | 57.55 | 58.75 | 59.91 | 56.16 | 56.67 |
+| collector_emitter | ≤ 1.5 V | 1.42 | 1.436 | 1.461 | 1.424 | 1.495 |
+| model_bandwidth | ≤ 10 % | 5.406 | 5.47 | 6.11 | 3.265 | 4.468 |
 | logic_bench | ≤ 0 | 0 | – | – | – | – |
 | logic_reset | ≤ 0 | 0 | – | – | – | – |
 | flow_routing | ≤ 0 | 0 | – | – | – | – |
 | flow_setup | ≥ 0 ns | 0.1456 | – | – | – | – |
 | flow_hold | ≥ 0 ns | 0.1252 | – | – | – | – |
-| collector_emitter_low_supply | ≤ 1.5 V | 1.283 | 1.313 | 1.296 | 1.283 | 1.327 |
+| collector_emitter_low_supply | ≤ 1.5 V | 1.283 | 1.313 | 1.297 | 1.284 | 1.328 |
 | lv_terminals | ≤ 1.32 V | 1.182 | 1.063 | 1.064 | 1.313 | 1.3 |
-| lv_terminals_ramp | ≤ 1.32 V | – | – | – | 1.303 | 1.301 |
-| collector_emitter_ramp | ≤ 1.5 V | – | – | – | 1.65 | 1.699 |
-| startup_ringing | ≤ 1 mV | 0.3238 | 0.4044 | 0.3538 | 0.2908 | 0.3316 |
+| lv_terminals_ramp | ≤ 1.32 V | – | – | – | 1.305 | 1.304 |
+| collector_emitter_ramp | ≤ 1.5 V | – | – | – | 1.58 | 1.369 |
+| startup_ringing | ≤ 1 mV | 0.2797 | 0.3904 | 0.2812 | 0.2861 | 0.2645 |
 | lv_terminals_strobing | ≤ 1.32 V | 1.144 | 1.067 | 1.044 | 1.283 | 1.281 |
-| dark_offset_typical | ≤ 8 mV | 1.938 | – | – | – | – |
+| dark_offset_typical | ≤ 8 mV | 1.937 | – | – | – | – |
 | offset_trimmed_typical | ≤ 8 mV | 1.932 | – | – | – | – |
-| dark_offset | ≤ 8 mV | 1.938 | 1.627 | 1.354 | 0.1108 | 1.854 |
+| dark_offset | ≤ 8 mV | 1.937 | 1.627 | 1.355 | 2.446 | 1.851 |
 | comparator_offset | ≤ 3.5 mV | 2.113 | – | – | – | – |
 | comparator_vbc | ≤ 0.4 V | 0.3249 | 0.3416 | 0.3451 | 0.306 | 0.309 |
 | dac_range | ≥ 100 mV | 151.2 | 108.9 | 146.6 | 161 | 187.7 |
 | itia_bandwidth | ≥ 30 GHz (stretch) | 30.99 | 24.18 | 22.27 | 61.16 | 41.04 |
 | converter_bandwidth | ≥ 40 GHz (stretch) | 32.52 | 29.23 | 28.25 | 36.9 | 36.53 |
 | buffer_bandwidth | ≥ 40 GHz (stretch) | 69.39 | 66.21 | 62.15 | 75.98 | 71.04 |
-| lowfreq_flatness | ≤ 1 dB | 0 | 0.01918 | 0.3504 | 0 | 0 |
+| lowfreq_flatness | ≤ 1 dB | 0 | 0.0187 | 0.3495 | 0 | 0 |
 | lowfreq_droop | ≤ 1 dB | – | – | 0 | – | – |
-| trim_temperature_drift | ≤ 4.5 mV | – | 4.073 | – | 4.308 | – |
-| dac_reach | ≥ 6 mV | 38.1 | 28.09 | 38.25 | 36.02 | 39.63 |
-| model_own_bandwidth | ≥ 15 GHz | 22.57 | 18.83 | 17.33 | 29.92 | 26.66 |
+| trim_temperature_drift | ≤ 4.5 mV | – | 3.906 | – | 4.201 | – |
+| dac_reach | ≥ 6 mV | 42.31 | 30.28 | 40.48 | 42.01 | 46.09 |
+| model_own_bandwidth | ≥ 15 GHz | 22.6 | 18.85 | 17.37 | 29.93 | 26.69 |
 
 Every binding row of the specification is met at every corner, with the core extracted:
 transimpedance, bandwidth, peaking, input noise, offset after trim over 10 samples, eye opening
@@ -86,15 +86,22 @@ and power. So are the model's agreement with the transistors, the logic bench, t
 the three flow rows. The stretch bandwidth of 20 GHz is missed at ss_cold and ss_hot and the
 stretch noise of 2 µA at ss_hot and ff_hot.
 
+The two capacitors that the bias block gained last (see Open items) leave the operating point
+alone, but as two more devices they move every later mismatch draw, so the rows over samples
+differ from the run before them: offset before trim, for one, reads 27.9 mV at tt against 42.3 mV.
+
 ## Open items
 
 Each open item stands in `signoff/pending` with its reason, and `make check` prints that list
-first. One project row is missed: the converter's reference-side units reach 1.65 to 1.70 V Vce
-for a few nanoseconds when VCC comes up well before IREF (`collector_emitter_ramp`, four attempts
-recorded in the pending list). The stretch rows of 20 GHz and 2 µA, and the stretch allocations of
-the input stage and the converter, are missed at some corners, as the table shows. The group
-delay misses the architecture's ±5 ps allocation to 15 GHz at ss_cold and ss_hot (see the
-datasheet); no row holds it.
+first. One project row is missed: during a VCC-first ramp with IREF late, the input stage's
+common-emitter pair reaches 1.58 V Vce at ff_cold while VCC passes 2.0 V, because the tap sink
+that gives the fixed part of its drop runs from IREF (`collector_emitter_ramp`, seven attempts
+recorded in the pending list and in doc/notes/cascode-vce-powerup.md). Two of the attempts were
+kept: a 1 pF capacitor from VCC to the converter's tail gate and 0.5 pF on the delta-Vbe stage's
+collector, which brought ff_hot from 1.70 V to 1.37 V. The stretch rows of 20 GHz and 2 µA, and the
+stretch allocations of the input stage and the converter, are missed at some corners, as the
+table shows. The group delay misses the architecture's ±5 ps allocation to 15 GHz at ss_cold and
+ss_hot (see the datasheet); no row holds it.
 
 ## Building and checking
 
@@ -163,10 +170,10 @@ the same band. The DAC's bits come from seven operating points near the balance 
 comparator's offset from a DC sweep of a second comparator at the outputs' common mode. The
 photodiode values are read from the testbench fixture. The testbench then simulates the model's
 own response to swept photocurrent tones in Icarus and prints the bandwidth error against the
-chain's AC bandwidth at that corner (`model_bandwidth`, 3.3 % to 6.2 %) and the model's own
+chain's AC bandwidth at that corner (`model_bandwidth`, 3.3 % to 6.1 %) and the model's own
 bandwidth (`model_own_bandwidth`, which the RF-length fault must fail).
 
-The model is at most 6.2 % low, mostly because the stage's input impedance runs from 19 ohm at
+The model is at most 6.1 % low, mostly because the stage's input impedance runs from 19 ohm at
 1 GHz to 54 ohm near 25 GHz, where equation (1) takes it constant (see doc/notes).
 
 ## Trim logic
@@ -246,59 +253,64 @@ fault is planted twice, once for the transistors' bandwidth and once for the mod
 ## CI time
 
 The tables above and the datasheet come from one CI run: `bash .ci/run` on a clean clone of
-commit 8140df7 next to a read-only copy of ../shared, with CI=true and an empty HOME, on an 8-core
+commit 7ba0ced next to a read-only copy of ../shared, with CI=true and an empty HOME, on an 8-core
 machine, on 2026-12-20. It ended SIGNOFF PASS for `signoff/itia.toml` and `signoff/converter.toml`
-and SIGNOFF OPEN for `signoff/tia.toml`, with `collector_emitter_ramp` its only failed item and
-every planted fault caught. It took 14 minutes 17 seconds of wall time and 104.0 CPU-minutes
-(6168 s user and 74 s system, from `/usr/bin/time`), against the 30-minute aim and the
-120-CPU-minute limit. Later commits change documents only. doc/dc_levels.rst was written from
-the stress testbench of the earlier run of bccff1b; no cell has changed since, and this run gives
-the same levels.
+and SIGNOFF OPEN for `signoff/tia.toml`, with `collector_emitter_ramp` at ff_cold its only failed
+item and every planted fault caught. It took 14 minutes 38 seconds of wall time and 104.6
+CPU-minutes (6201 s user and 73 s system, from `/usr/bin/time`), against the 30-minute aim and the
+120-CPU-minute limit. Later commits change documents only. doc/dc_levels.rst was written from the
+stress testbench of the earlier run of bccff1b; since then the cells have changed only by the two
+bias capacitors, and this run gives the same levels (IN 0.845 V at tt, for one).
+
+An earlier clean-clone run of 89b15ec, whose model testbench reached the DAC codes through a DC
+sweep with raised iteration limits, took 118.5 CPU-minutes, close to the limit: that bench took
+40 to 100 s a corner (see doc/notes/model-bench-operating-point.md). Before the bias capacitors,
+a run of 8140df7 took 104.0 CPU-minutes.
 
 Each simulation runs on one thread, so the summed run time of a bench below is close to its CPU
-time. The flow runs OpenROAD on two threads (1.3 minutes of wall time, about 1.8 CPU-minutes when
+time. The flow runs OpenROAD on two threads (1.2 minutes of wall time, about 1.8 CPU-minutes when
 run alone). The last column is when the bench's last run ended, counted from the first run's
 start of `signoff/tia.toml`. Run times are read from the file times of each run folder. The two
-drawn blocks' configurations took under a minute together before it (DRC 6 s each, LVS and
-extraction 1 s each, block testbench 3 and 4 s, layout fault 4 s).
+drawn blocks' configurations took under a minute together before it.
 
 | Bench | Runs | Summed run time (min) | Longest run (min) | Done after (min) |
 |---|---|---|---|---|
-| ac | 5 | 0.6 | 0.2 | 0.2 |
+| ac | 5 | 0.7 | 0.2 | 0.2 |
 | buffer_block | 5 | 0.0 | 0.0 | 10.0 |
-| comparator | 25 | 5.7 | 0.3 | 10.0 |
-| converter_block | 5 | 0.2 | 0.0 | 10.0 |
+| comparator | 25 | 5.6 | 0.3 | 10.1 |
+| converter_block | 5 | 0.1 | 0.0 | 10.0 |
 | dac_reach | 250 | 11.5 | 0.1 | 12.4 |
-| dac_sweep | 5 | 0.6 | 0.2 | 10.1 |
+| dac_sweep | 5 | 0.5 | 0.2 | 10.1 |
 | droop | 1 | 0.6 | 0.6 | 10.6 |
-| fault: comparator_swapped | 2 | 1.0 | 0.5 | 13.0 |
-| fault: rf_double_length | 6 | 0.9 | 0.4 | 12.9 |
-| fault: rf_double_length_model | 6 | 2.7 | 1.0 | 13.5 |
-| fault: sar_keeps_every_bit | 2 | 1.4 | 0.7 | 13.2 |
-| flow | 1 | 1.3 | 1.3 | 8.2 |
+| fault: comparator_swapped | 2 | 1.2 | 0.6 | 13.1 |
+| fault: rf_double_length | 6 | 1.0 | 0.4 | 12.9 |
+| fault: rf_double_length_model | 6 | 3.2 | 1.2 | 13.7 |
+| fault: sar_keeps_every_bit | 2 | 1.3 | 0.7 | 13.1 |
+| flow | 1 | 1.2 | 1.2 | 8.3 |
 | itia_block | 5 | 0.1 | 0.0 | 10.0 |
-| logic | 1 | 0.8 | 0.8 | 7.7 |
-| model | 5 | 2.4 | 0.6 | 7.3 |
-| noise | 5 | 0.4 | 0.1 | 0.2 |
-| ramp | 2 | 2.3 | 1.3 | 9.7 |
-| stab | 5 | 0.9 | 0.2 | 4.8 |
-| startup | 5 | 0.9 | 0.2 | 8.9 |
-| stress | 15 | 16.8 | 1.3 | 9.3 |
-| system | 5 | 13.7 | 2.8 | 7.0 |
-| trim | 51 | 32.9 | 0.9 | 9.6 |
-| trim_drift | 20 | 7.2 | 0.5 | 11.1 |
+| logic | 1 | 0.6 | 0.6 | 7.7 |
+| model | 5 | 2.0 | 0.6 | 7.5 |
+| noise | 5 | 0.6 | 0.1 | 0.3 |
+| ramp | 2 | 2.4 | 1.3 | 9.8 |
+| stab | 5 | 0.9 | 0.2 | 5.3 |
+| startup | 5 | 0.9 | 0.2 | 8.8 |
+| stress | 15 | 15.6 | 1.2 | 9.3 |
+| system | 5 | 13.5 | 3.0 | 7.3 |
+| trim | 51 | 35.0 | 1.1 | 9.7 |
+| trim_drift | 20 | 6.7 | 0.6 | 11.2 |
 
 The trim testbench (51 runs, each a 114 ns transient with the logic in Icarus) and the stress
 testbench (three codes in each of 15 runs) cost most. The model, logic and flow benches, their two
-faults and the trim transient's extra 12 ns add about 13 minutes of summed run time to the run of
+faults and the trim transient's extra 12 ns add about 15 minutes of summed run time to the run of
 bccff1b, yet the whole run's CPU time stayed near 104 minutes. The test suite now runs NumPy on
 one thread (set in the Makefile, and inherited by the measurement scripts that signoff runs); on
 its own that took the tests from 2.1 to 0.3 CPU-minutes here, because NumPy had started a thread
-for every core. The rest is run-to-run spread: the same benches took 1 to 3 minutes less here
-than in the run of bccff1b (dac_reach 11.5 against 14.8 minutes).
+for every core. The rest is run-to-run spread: stress, comparator, dac_reach and trim_drift took
+2 to 3 minutes less each than in the run of bccff1b (dac_reach 11.5 against 14.8 minutes).
 
-Earlier, four things brought the run down from 280 CPU-minutes: ending the start-up ringing, step ceilings fitted to each transient with ngspice's
-default truncation-error tolerance where XSPICE devices had cut it, a binary search of the
-comparator's threshold in place of a slow ramp, and operating points that go straight to gmin
-stepping where the direct Newton attempt never converges. The swapped-comparator fault fails a
-nominal trim row at tt instead of rerunning the system bench.
+Earlier, four things brought the run down from 280 CPU-minutes: ending the start-up ringing, step
+ceilings fitted to each transient with ngspice's default truncation-error tolerance where XSPICE
+devices had cut it, a binary search of the comparator's threshold in place of a slow ramp, and
+operating points that go straight to gmin stepping where the direct Newton attempt never
+converges. The swapped-comparator fault fails a nominal trim row at tt instead of rerunning the
+system bench.

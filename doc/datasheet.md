@@ -78,49 +78,48 @@ Every figure below comes from the CI run named under Runs. The testbench fixture
 The table holds every row of the specification and every row the project adds, at each corner. Where a row runs over mismatch samples, the cell holds the worst sample, and for a three-sigma row the binding side of mean ± 3σ. The netlist column says what each row was judged on. "schematic (converter, itia extracted)" means that the input stage and the converter were simulated from Magic's extraction of their drawn layout (capacitance only) and every other block from its schematic with estimated wire loads; signoff itself labels these rows "on the schematic". The model rows judge the real-number model, whose parameters were fitted from that netlist at the same corner. The table was written by `make datasheet` (tools/datasheet.py) from the run's values.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Netlist | Testbench |
-|---|---|---|---|---|---|---|---|---|
 | transimpedance | ≥ 48 dBohm | 52.84 | 50.64 | 51.47 | 54.57 | 54.17 | schematic (converter, itia extracted) | ac |
-| bandwidth | ≥ 15 GHz | 23.89 | 19.94 | 18.49 | 30.95 | 27.93 | schematic (converter, itia extracted) | ac |
-| peaking | ≤ 2 dB | 1.158 | 0.9906 | 1.058 | 1.264 | 1.372 | schematic (converter, itia extracted) | ac |
-| input_noise | ≤ 3 uA | 1.817 | 1.717 | 2.004 | 1.649 | 2.028 | schematic (converter, itia extracted) | noise |
-| offset_trimmed | ≤ 8 mV | 3.297 | 2.643 | 4.209 | 2.962 | 4.495 | schematic (converter, itia extracted) | trim, 10 samples |
-| eye_opening | ≥ 70 % | 82.6 | 95.69 | 96.78 | 85.9 | 83.38 | schematic (converter, itia extracted) | system |
-| power | ≤ 110 mW | 97.54 | – | – | – | – | schematic (converter, itia extracted) | system |
-| offset_untrimmed | reported | 42.27 | 26.07 | 35.1 | 54.27 | 64.19 | schematic (converter, itia extracted) | trim, 10 samples |
-| bandwidth_stretch | ≥ 20 GHz (stretch) | 23.89 | 19.94 | 18.49 | 30.95 | 27.93 | schematic (converter, itia extracted) | ac |
-| input_noise_stretch | ≤ 2 uA (stretch) | 1.817 | 1.717 | 2.004 | 1.649 | 2.028 | schematic (converter, itia extracted) | noise |
+| bandwidth | ≥ 15 GHz | 23.89 | 19.94 | 18.5 | 30.94 | 27.93 | schematic (converter, itia extracted) | ac |
+| peaking | ≤ 2 dB | 1.176 | 1.008 | 1.078 | 1.284 | 1.393 | schematic (converter, itia extracted) | ac |
+| input_noise | ≤ 3 uA | 1.819 | 1.719 | 2.007 | 1.651 | 2.031 | schematic (converter, itia extracted) | noise |
+| offset_trimmed | ≤ 8 mV | 1.736 | 1.971 | 3.192 | 2.796 | 3.477 | schematic (converter, itia extracted) | trim, 10 samples |
+| eye_opening | ≥ 70 % | 82.52 | 95.71 | 96.67 | 85.83 | 83.3 | schematic (converter, itia extracted) | system |
+| power | ≤ 110 mW | 97.55 | – | – | – | – | schematic (converter, itia extracted) | system |
+| offset_untrimmed | reported | 27.88 | 16.98 | 23.57 | 36.32 | 43.02 | schematic (converter, itia extracted) | trim, 10 samples |
+| bandwidth_stretch | ≥ 20 GHz (stretch) | 23.89 | 19.94 | 18.5 | 30.94 | 27.93 | schematic (converter, itia extracted) | ac |
+| input_noise_stretch | ≤ 2 uA (stretch) | 1.819 | 1.719 | 2.007 | 1.651 | 2.031 | schematic (converter, itia extracted) | noise |
 | function_typical | ≤ 0 | 0 | – | – | – | – | schematic (converter, itia extracted) | system |
 | function | ≤ 0 | 0 | 0 | 0 | 0 | 0 | schematic (converter, itia extracted) | system |
-| loop_stability | ≥ 45 deg | 57.69 | 58.88 | 60.05 | 56.3 | 56.81 | schematic (converter, itia extracted) | stab |
-| collector_emitter | ≤ 1.5 V | 1.419 | 1.436 | 1.459 | 1.424 | 1.493 | schematic (converter, itia extracted) | stress, vdd=2.625 |
-| model_bandwidth | ≤ 10 % | 5.523 | 5.581 | 6.239 | 3.336 | 4.555 | model, fitted on schematic (converter, itia extracted) | model |
+| loop_stability | ≥ 45 deg | 57.55 | 58.75 | 59.91 | 56.16 | 56.67 | schematic (converter, itia extracted) | stab |
+| collector_emitter | ≤ 1.5 V | 1.42 | 1.436 | 1.461 | 1.424 | 1.495 | schematic (converter, itia extracted) | stress, vdd=2.625 |
+| model_bandwidth | ≤ 10 % | 5.406 | 5.47 | 6.11 | 3.265 | 4.468 | model, fitted on schematic (converter, itia extracted) | model |
 | logic_bench | ≤ 0 | 0 | – | – | – | – | RTL in Icarus, model fitted on schematic (converter, itia extracted) | logic |
 | logic_reset | ≤ 0 | 0 | – | – | – | – | RTL in Icarus, model fitted on schematic (converter, itia extracted) | logic |
 | flow_routing | ≤ 0 | 0 | – | – | – | – | trim_sar routed by OpenROAD | flow |
 | flow_setup | ≥ 0 ns | 0.1456 | – | – | – | – | trim_sar routed by OpenROAD | flow |
 | flow_hold | ≥ 0 ns | 0.1252 | – | – | – | – | trim_sar routed by OpenROAD | flow |
-| collector_emitter_low_supply | ≤ 1.5 V | 1.283 | 1.313 | 1.296 | 1.283 | 1.327 | schematic (converter, itia extracted) | stress, vdd=2.375 |
+| collector_emitter_low_supply | ≤ 1.5 V | 1.283 | 1.313 | 1.297 | 1.284 | 1.328 | schematic (converter, itia extracted) | stress, vdd=2.375 |
 | lv_terminals | ≤ 1.32 V | 1.182 | 1.063 | 1.064 | 1.313 | 1.3 | schematic (converter, itia extracted) | stress |
-| lv_terminals_ramp | ≤ 1.32 V | – | – | – | 1.303 | 1.301 | schematic (converter, itia extracted) | ramp |
-| collector_emitter_ramp | ≤ 1.5 V | – | – | – | 1.65 | 1.699 | schematic (converter, itia extracted) | ramp |
-| startup_ringing | ≤ 1 mV | 0.3238 | 0.4044 | 0.3538 | 0.2908 | 0.3316 | schematic (converter, itia extracted) | startup |
+| lv_terminals_ramp | ≤ 1.32 V | – | – | – | 1.305 | 1.304 | schematic (converter, itia extracted) | ramp |
+| collector_emitter_ramp | ≤ 1.5 V | – | – | – | 1.58 | 1.369 | schematic (converter, itia extracted) | ramp |
+| startup_ringing | ≤ 1 mV | 0.2797 | 0.3904 | 0.2812 | 0.2861 | 0.2645 | schematic (converter, itia extracted) | startup |
 | lv_terminals_strobing | ≤ 1.32 V | 1.144 | 1.067 | 1.044 | 1.283 | 1.281 | schematic | comparator |
-| dark_offset_typical | ≤ 8 mV | 1.938 | – | – | – | – | schematic (converter, itia extracted) | system |
+| dark_offset_typical | ≤ 8 mV | 1.937 | – | – | – | – | schematic (converter, itia extracted) | system |
 | offset_trimmed_typical | ≤ 8 mV | 1.932 | – | – | – | – | schematic (converter, itia extracted) | trim |
-| dark_offset | ≤ 8 mV | 1.938 | 1.627 | 1.354 | 0.1108 | 1.854 | schematic (converter, itia extracted) | system |
+| dark_offset | ≤ 8 mV | 1.937 | 1.627 | 1.355 | 2.446 | 1.851 | schematic (converter, itia extracted) | system |
 | comparator_offset | ≤ 3.5 mV | 2.113 | – | – | – | – | schematic | comparator, 3sigma of 20 samples |
 | comparator_vbc | ≤ 0.4 V | 0.3249 | 0.3416 | 0.3451 | 0.306 | 0.309 | schematic | comparator |
 | dac_range | ≥ 100 mV | 151.2 | 108.9 | 146.6 | 161 | 187.7 | schematic (converter extracted) | dac_sweep |
 | itia_bandwidth | ≥ 30 GHz (stretch) | 30.99 | 24.18 | 22.27 | 61.16 | 41.04 | schematic (itia extracted) | itia_block |
 | converter_bandwidth | ≥ 40 GHz (stretch) | 32.52 | 29.23 | 28.25 | 36.9 | 36.53 | schematic (converter extracted) | converter_block |
 | buffer_bandwidth | ≥ 40 GHz (stretch) | 69.39 | 66.21 | 62.15 | 75.98 | 71.04 | schematic | buffer_block |
-| lowfreq_flatness | ≤ 1 dB | 0 | 0.01918 | 0.3504 | 0 | 0 | schematic (converter, itia extracted) | ac |
+| lowfreq_flatness | ≤ 1 dB | 0 | 0.0187 | 0.3495 | 0 | 0 | schematic (converter, itia extracted) | ac |
 | lowfreq_droop | ≤ 1 dB | – | – | 0 | – | – | schematic (converter, itia extracted) | droop |
-| trim_temperature_drift | ≤ 4.5 mV | – | 4.073 | – | 4.308 | – | schematic (converter, itia extracted) | trim_drift, 10 samples |
-| dac_reach | ≥ 6 mV | 38.1 | 28.09 | 38.25 | 36.02 | 39.63 | schematic (converter, itia extracted) | dac_reach, 3sigma of 50 samples |
-| model_own_bandwidth | ≥ 15 GHz | 22.57 | 18.83 | 17.33 | 29.92 | 26.66 | model, fitted on schematic (converter, itia extracted) | model |
+| trim_temperature_drift | ≤ 4.5 mV | – | 3.906 | – | 4.201 | – | schematic (converter, itia extracted) | trim_drift, 10 samples |
+| dac_reach | ≥ 6 mV | 42.31 | 30.28 | 40.48 | 42.01 | 46.09 | schematic (converter, itia extracted) | dac_reach, 3sigma of 50 samples |
+| model_own_bandwidth | ≥ 15 GHz | 22.6 | 18.85 | 17.37 | 29.93 | 26.69 | model, fitted on schematic (converter, itia extracted) | model |
 
-Every binding row of the specification is met at every corner. One project row is missed: `collector_emitter_ramp` holds the npn13G2 collector-emitter voltage to 1.5 V while the supplies ramp with IREF late, and the converter's reference-side units reach 1.65 V at ff_cold and 1.70 V at ff_hot for a few nanoseconds. The steady state holds 1.5 V at every corner. The stretch bandwidth of 20 GHz is missed at ss_cold and ss_hot and the stretch noise of 2 µA at ss_hot and ff_hot.
+Every binding row of the specification is met at every corner. One project row is missed: `collector_emitter_ramp` holds the npn13G2 collector-emitter voltage to 1.5 V while the supplies ramp with IREF late, and the input stage's common-emitter pair reaches 1.58 V at ff_cold for a few nanoseconds while VCC passes 2.0 V, because the sink that gives the fixed part of its tap drop runs from IREF. It is met at ff_hot (1.37 V). The steady state holds 1.5 V at every corner. A ramp with IREF applied together with VCC was not run against this row. The stretch bandwidth of 20 GHz is missed at ss_cold and ss_hot and the stretch noise of 2 µA at ss_hot and ff_hot.
 
 Power at the other corners, from the same system testbench: 71.6 mW at ss_cold, 86.5 mW at ss_hot, 113.5 mW at ff_cold and 136.1 mW at ff_hot. The specification states power at the typical corner only.
 
@@ -130,7 +129,7 @@ Transimpedance of OUTP − OUTN against frequency (ac testbench, thermal nodes h
 
 ![transimpedance](transimpedance.png)
 
-Group delay of the same response. From 0.1 to 15 GHz it stays within ±4.8 ps of its middle at tt, ±5.4 ps at ss_cold, ±8.1 ps at ss_hot, ±5.0 ps at ff_cold and ±4.1 ps at ff_hot, so the ±5 ps allocation of the architecture is missed at the slow corners. At ss_hot most of that is a bump near 200 MHz, which lies near the replica filter's corner (100 Ω, 16 pF) and has not been traced further; from 1 to 15 GHz the spread is ±5.8 ps. The eyes below still open 82.6 % or more.
+Group delay of the same response. From 0.1 to 15 GHz it stays within ±4.9 ps of its middle at tt, ±5.5 ps at ss_cold, ±8.2 ps at ss_hot, ±5.0 ps at ff_cold and ±4.2 ps at ff_hot, so the ±5 ps allocation of the architecture is missed at the slow corners. At ss_hot most of that is a bump near 200 MHz, which lies near the replica filter's corner (100 Ω, 16 pF) and has not been traced further; from 1 to 15 GHz the spread is ±5.9 ps. The eyes below still open 82.5 % or more.
 
 ![group delay](group-delay.png)
 
@@ -148,7 +147,7 @@ Output offset before and after trim over the ten mismatch samples of each corner
 
 ## Real-number model
 
-model/tia_model.sv models the chain as the photodiode network of equation (1) of the InP reference, the input stage as two poles and a zero, the converter and the buffer as one pole each, the DAC as a weight a bit, and the comparator as an offset and a decision. Its parameters are fitted at each corner by the model testbench from the chain's own responses (tools/model_bench.py, bench/model_chain.spice), and its bandwidth is read from its own swept-tone response in Icarus. The model's bandwidth lies 3.3 % to 6.2 % below the transistors' at every corner (row model_bandwidth), mostly because equation (1) takes the stage's input impedance as a constant. `make model-records` runs long records on the model: a PRBS31 eye of 65,036 bits at 100 µApp opens 95.7 % to 98.6 %, and after trim no offset inside the DAC's reach is left above 3.2 mV. These are the model's figures, not the transistors'. The model's eye is wider than the transistors' PRBS7 eye at tt and at the fast corners (82.6 % to 85.9 %). The model holds only what its poles fitted from 1 to 40 GHz hold, so it leaves out the response below 1 GHz, such as the group-delay bump near 200 MHz; which part closes the transistors' eye has not been traced. The records are in doc/model_records.md.
+model/tia_model.sv models the chain as the photodiode network of equation (1) of the InP reference, the input stage as two poles and a zero, the converter and the buffer as one pole each, the DAC as a weight a bit, and the comparator as an offset and a decision. Its parameters are fitted at each corner by the model testbench from the chain's own responses (tools/model_bench.py, bench/model_chain.spice), and its bandwidth is read from its own swept-tone response in Icarus. The model's bandwidth lies 3.3 % to 6.1 % below the transistors' at every corner (row model_bandwidth), mostly because equation (1) takes the stage's input impedance as a constant. `make model-records` runs long records on the model: a PRBS31 eye of 65,036 bits at 100 µApp opens 95.7 % to 98.5 %, and after trim no offset inside the DAC's reach is left above 3.2 mV. These are the model's figures, not the transistors'. The model's eye is wider than the transistors' PRBS7 eye at tt and at the fast corners (82.5 % to 85.8 %). The model holds only what its poles fitted from 1 to 40 GHz hold, so it leaves out the response below 1 GHz, such as the group-delay bump near 200 MHz; which part closes the transistors' eye has not been traced. The records are in doc/model_records.md.
 
 ## Trim logic implementation
 
@@ -167,4 +166,4 @@ The input stage with its replica and the converter are drawn by klayout.db scrip
 
 ## Runs
 
-The characteristics, curves, pin levels and flow figures come from `bash .ci/run` on a clean clone of commit 8140df7, next to a read-only copy of the project's shared documents, with an empty HOME, on an 8-core machine on 2026-12-20. It ended SIGNOFF PASS for the two drawn blocks and SIGNOFF OPEN for the whole circuit, with only `collector_emitter_ramp` failing, and every planted fault caught. The model records come from `make model-records`, whose commit is named in doc/model_records.md.
+The characteristics, curves, pin levels and flow figures come from `bash .ci/run` on a clean clone of commit 7ba0ced, next to a read-only copy of the project's shared documents, with an empty HOME, on an 8-core machine on 2026-12-20. It ended SIGNOFF PASS for the two drawn blocks and SIGNOFF OPEN for the whole circuit, with only `collector_emitter_ramp` at ff_cold failing, and every planted fault caught. The model records come from `make model-records`, whose commit is named in doc/model_records.md.
