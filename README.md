@@ -93,10 +93,12 @@ differ from the run before them: offset before trim, for one, reads 27.9 mV at t
 ## Open items
 
 Each open item stands in `signoff/pending` with its reason, and `make check` prints that list
-first. One project row is missed: during a VCC-first ramp with IREF late, the input stage's
-common-emitter pair reaches 1.58 V Vce at ff_cold while VCC passes 2.0 V, because the tap sink
-that gives the fixed part of its drop runs from IREF (`collector_emitter_ramp`, seven attempts
-recorded in the pending list and in doc/notes/cascode-vce-powerup.md). Two of the attempts were
+first. One project row is missed, and is marked out of reach with its attempts:
+`collector_emitter_ramp` reads 1.58 V at ff_cold on the input stage's common-emitter pair while
+VCC passes 1.70 V with IREF late. There the stage has almost no headroom, the pair conducts little
+and its collector sits within 0.1 V of VCC. A hand run of the VCC-first ramp over 1 µs instead of
+10 ns, outside CI, gives 1.573 V, so it does not depend on the ramp's speed (1.499 V with IREF applied together with VCC). Holding it would need the drawn
+input stage and its tap window changed (doc/notes/cascode-vce-powerup.md). Two of the attempts were
 kept: a 1 pF capacitor from VCC to the converter's tail gate and 0.5 pF on the delta-Vbe stage's
 collector, which brought ff_hot from 1.70 V to 1.37 V. The stretch rows of 20 GHz and 2 µA, and the
 stretch allocations of the input stage and the converter, are missed at some corners, as the

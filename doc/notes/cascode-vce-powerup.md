@@ -46,12 +46,17 @@ steady 1.24 V. 1 pF did the same but raised lv_terminals_ramp from 1.3024 to 1.3
 1.3053 V with 0.5 pF.
 
 The ramp testbench then reads 1.37 V at ff_hot and 1.58 V at ff_cold. The worst device at ff_cold
-is now a common-emitter device of the input stage (Q3/Q4, on the tap), about 8.5 ns into the ramp
-while VCC passes 2.0 V. T is already near its two-Vbe level, while IN, one Vbe below T through Q6
-and RF, is still 47 mV short of its final level. The common-emitter pair's current, and with it the
-tap's drop, is therefore about a sixth of its final value, and the tap sits close to T. The fixed
-part of the tap's drop comes from a sink of six times the reference current, which is absent with
-IREF late. A 0.25 pF or 0.4 pF kick on the input stage's I_H gate made it worse (1.594 and
-1.604 V). Holding the tap needs a tap sink that exists before IREF, which changes the drawn input
-stage or the tap window that R3 fixed, and was not attempted here. The row stays on the pending
-list with these attempts.
+is now a common-emitter device of the input stage (Q3/Q4, on the tap), 7.5 ns into the ramp, while
+VCC passes 1.70 V. T is then at 1.62 V, IN one Vbe below it through Q6 and RF is still 0.81 V, so
+the pair conducts about 0.2 mA and the tap sits 40 mV under T. A 0.25 pF or 0.4 pF kick on the
+input stage's I_H gate made it worse (1.594 and 1.604 V). A tap sink fed from VCC while IREF is
+absent (a detector on the IREF diode and a source follower into the input stage's ib line) left it
+at 1.580 V, because at VCC = 1.70 V such a sink does not conduct yet.
+
+The peak is not a matter of ramp speed. In a hand run of the probe deck (not committed) with VCC
+ramped over 1 us instead of 10 ns at ff_cold, and IREF absent, the tap reaches 1.573 V at VCC = 1.69 V; with IREF applied together with VCC it reaches
+1.499 V. As VCC passes 1.7 V the stage has almost no headroom, its gain current and with it the
+pair's current are small, and the pair's collector sits within about 0.1 V of VCC, so its Vce is
+close to VCC itself. Holding it under 1.5 V for every ramp would need the pair's collector fed or
+clamped differently, a change to the drawn input stage and to the tap window that R3 fixed. The
+row is marked out of reach with these attempts and stays on the pending list with its best figure.
