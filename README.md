@@ -150,7 +150,7 @@ Other targets run outside CI:
 | tests/ | tests of the measurements and generators, the logic bench and reset test under tests/logic/, and planted faults under tests/faults/ |
 | signoff/ | the locked limits, one configuration for the whole circuit and one for each drawn block, and the pending list |
 | crossed/ | the configuration of the crossed corners |
-| doc/ | datasheet, design review, DC levels, crossed corners, model records, pictures, and notes on design failures |
+| doc/ | datasheet, design review, DC levels, crossed corners, model records, pictures, notes on design failures, and the records of attempts on the row marked out of reach (doc/attempts/) |
 
 ## Real-number model
 
