@@ -25,7 +25,7 @@ buffer and the comparator stay hand-written schematics with estimated wire loads
 ## Results
 
 Every figure below comes from the CI run named under CI time (`bash .ci/run` on a clean clone of
-commit 7ba0ced), at the five locked corners. The input stage and the converter are simulated from
+commit 3e92040), at the five locked corners. The input stage and the converter are simulated from
 their extracted layouts (Magic's extraction of the GDS that `make` draws, capacitance only), and
 the bias block, DAC, buffer, comparator and kit cells from their schematics with estimated wire
 loads. signoff labels these rows "on the schematic" because part of the netlist is a schematic;
@@ -255,22 +255,25 @@ fault is planted twice, once for the transistors' bandwidth and once for the mod
 ## CI time
 
 The tables above and the datasheet come from one CI run: `bash .ci/run` on a clean clone of
-commit 7ba0ced next to a read-only copy of ../shared, with CI=true and an empty HOME, on an 8-core
+commit 3e92040 next to a read-only copy of ../shared, with CI=true and an empty HOME, on an 8-core
 machine, on 2026-12-20. It ended SIGNOFF PASS for `signoff/itia.toml` and `signoff/converter.toml`
 and SIGNOFF OPEN for `signoff/tia.toml`, with `collector_emitter_ramp` at ff_cold its only failed
-item and every planted fault caught. It took 14 minutes 38 seconds of wall time and 104.6
-CPU-minutes (6201 s user and 73 s system, from `/usr/bin/time`), against the 30-minute aim and the
-120-CPU-minute limit. Later commits change documents only. doc/dc_levels.rst was written from the
-stress testbench of the earlier run of bccff1b; since then the cells have changed only by the two
+item (recorded as out of reach) and every planted fault caught. It took 16 minutes 22 seconds of
+wall time and 116.4 CPU-minutes (6900 s user and 85 s system, from `/usr/bin/time`), against the
+30-minute aim and the 120-CPU-minute limit. Later commits change documents only.
+
+The same run on commit 7ba0ced, which differs only in the out-of-reach records, wrote the same
+value in every row and took 14 minutes 38 seconds and 104.6 CPU-minutes. The 12 minutes between
+the two are the machine's own spread, not work: dac_reach took 16.2 against 11.5 minutes and
+stress 19.1 against 15.6 for the same runs. The margin to 120 CPU-minutes is therefore smaller
+than one run shows. An earlier run of 89b15ec, whose model testbench reached the DAC codes
+through a DC sweep with raised iteration limits, took 118.5 CPU-minutes; that bench took 40 to
+100 s a corner (see doc/notes/model-bench-operating-point.md). doc/dc_levels.rst was written from
+the stress testbench of the earlier run of bccff1b; since then the cells have changed only by two
 bias capacitors, and this run gives the same levels (IN 0.845 V at tt, for one).
 
-An earlier clean-clone run of 89b15ec, whose model testbench reached the DAC codes through a DC
-sweep with raised iteration limits, took 118.5 CPU-minutes, close to the limit: that bench took
-40 to 100 s a corner (see doc/notes/model-bench-operating-point.md). Before the bias capacitors,
-a run of 8140df7 took 104.0 CPU-minutes.
-
 Each simulation runs on one thread, so the summed run time of a bench below is close to its CPU
-time. The flow runs OpenROAD on two threads (1.2 minutes of wall time, about 1.8 CPU-minutes when
+time. The flow runs OpenROAD on two threads (1.5 minutes of wall time, about 1.8 CPU-minutes when
 run alone). The last column is when the bench's last run ended, counted from the first run's
 start of `signoff/tia.toml`. Run times are read from the file times of each run folder. The two
 drawn blocks' configurations took under a minute together before it.
@@ -278,37 +281,38 @@ drawn blocks' configurations took under a minute together before it.
 | Bench | Runs | Summed run time (min) | Longest run (min) | Done after (min) |
 |---|---|---|---|---|
 | ac | 5 | 0.7 | 0.2 | 0.2 |
-| buffer_block | 5 | 0.0 | 0.0 | 10.0 |
-| comparator | 25 | 5.6 | 0.3 | 10.1 |
-| converter_block | 5 | 0.1 | 0.0 | 10.0 |
-| dac_reach | 250 | 11.5 | 0.1 | 12.4 |
-| dac_sweep | 5 | 0.5 | 0.2 | 10.1 |
-| droop | 1 | 0.6 | 0.6 | 10.6 |
-| fault: comparator_swapped | 2 | 1.2 | 0.6 | 13.1 |
-| fault: rf_double_length | 6 | 1.0 | 0.4 | 12.9 |
-| fault: rf_double_length_model | 6 | 3.2 | 1.2 | 13.7 |
-| fault: sar_keeps_every_bit | 2 | 1.3 | 0.7 | 13.1 |
-| flow | 1 | 1.2 | 1.2 | 8.3 |
-| itia_block | 5 | 0.1 | 0.0 | 10.0 |
-| logic | 1 | 0.6 | 0.6 | 7.7 |
-| model | 5 | 2.0 | 0.6 | 7.5 |
-| noise | 5 | 0.6 | 0.1 | 0.3 |
-| ramp | 2 | 2.4 | 1.3 | 9.8 |
-| stab | 5 | 0.9 | 0.2 | 5.3 |
-| startup | 5 | 0.9 | 0.2 | 8.8 |
-| stress | 15 | 15.6 | 1.2 | 9.3 |
-| system | 5 | 13.5 | 3.0 | 7.3 |
-| trim | 51 | 35.0 | 1.1 | 9.7 |
-| trim_drift | 20 | 6.7 | 0.6 | 11.2 |
+| buffer_block | 5 | 0.0 | 0.0 | 10.7 |
+| comparator | 25 | 5.5 | 0.3 | 10.7 |
+| converter_block | 5 | 0.1 | 0.0 | 10.7 |
+| dac_reach | 250 | 16.2 | 0.1 | 13.8 |
+| dac_sweep | 5 | 0.5 | 0.2 | 10.7 |
+| droop | 1 | 0.5 | 0.5 | 11.2 |
+| fault: comparator_swapped | 2 | 1.5 | 0.8 | 14.6 |
+| fault: rf_double_length | 6 | 1.2 | 0.5 | 14.4 |
+| fault: rf_double_length_model | 6 | 3.9 | 1.4 | 15.4 |
+| fault: sar_keeps_every_bit | 2 | 1.7 | 0.9 | 14.7 |
+| flow | 1 | 1.5 | 1.5 | 8.8 |
+| itia_block | 5 | 0.1 | 0.1 | 10.7 |
+| logic | 1 | 1.0 | 1.0 | 8.1 |
+| model | 5 | 2.8 | 0.8 | 7.8 |
+| noise | 5 | 0.6 | 0.2 | 0.3 |
+| ramp | 2 | 2.4 | 1.2 | 10.3 |
+| stab | 5 | 0.7 | 0.2 | 4.9 |
+| startup | 5 | 1.0 | 0.2 | 9.6 |
+| stress | 15 | 19.1 | 1.5 | 10.1 |
+| system | 5 | 15.0 | 3.3 | 7.7 |
+| trim | 51 | 34.0 | 1.0 | 10.3 |
+| trim_drift | 20 | 7.5 | 0.7 | 12.0 |
 
 The trim testbench (51 runs, each a 114 ns transient with the logic in Icarus) and the stress
 testbench (three codes in each of 15 runs) cost most. The model, logic and flow benches, their two
 faults and the trim transient's extra 12 ns add about 15 minutes of summed run time to the run of
-bccff1b, yet the whole run's CPU time stayed near 104 minutes. The test suite now runs NumPy on
-one thread (set in the Makefile, and inherited by the measurement scripts that signoff runs); on
-its own that took the tests from 2.1 to 0.3 CPU-minutes here, because NumPy had started a thread
-for every core. The rest is run-to-run spread: stress, comparator, dac_reach and trim_drift took
-2 to 3 minutes less each than in the run of bccff1b (dac_reach 11.5 against 14.8 minutes).
+bccff1b (103.6 CPU-minutes). The test suite now runs NumPy on one thread (set in the Makefile, and
+inherited by the measurement scripts that signoff runs); on its own that took the tests from 2.1
+to 0.3 CPU-minutes here, because NumPy had started a thread for every core. In one trim run, the
+transient's 3,568 time points, set by the clock's and the strobe's edges, cost 42 s, two thirds
+of it in device evaluation; a step ceiling of 500 ps or 1 ns instead of 250 ps changed neither the
+time nor the code and the trimmed offset (ss_hot, nominal devices).
 
 Earlier, four things brought the run down from 280 CPU-minutes: ending the start-up ringing, step
 ceilings fitted to each transient with ngspice's default truncation-error tolerance where XSPICE

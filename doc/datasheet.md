@@ -166,4 +166,4 @@ The input stage with its replica and the converter are drawn by klayout.db scrip
 
 ## Runs
 
-The characteristics, curves, pin levels and flow figures come from `bash .ci/run` on a clean clone of commit 7ba0ced, next to a read-only copy of the project's shared documents, with an empty HOME, on an 8-core machine on 2026-12-20. It ended SIGNOFF PASS for the two drawn blocks and SIGNOFF OPEN for the whole circuit, with only `collector_emitter_ramp` at ff_cold failing, and every planted fault caught. The model records come from `make model-records`, whose commit is named in doc/model_records.md.
+The characteristics, pin levels and flow figures come from `bash .ci/run` on a clean clone of commit 3e92040, next to a read-only copy of the project's shared documents, with an empty HOME, on an 8-core machine on 2026-12-20. It ended SIGNOFF PASS for the two drawn blocks and SIGNOFF OPEN for the whole circuit, with only `collector_emitter_ramp` at ff_cold failing (recorded as out of reach), and every planted fault caught. The curves were drawn from the run of commit 7ba0ced, which wrote the same value in every row. The model records come from `make model-records`, whose commit is named in doc/model_records.md.
