@@ -176,7 +176,7 @@ chain's AC bandwidth at that corner (`model_bandwidth`, 3.3 % to 6.1 %) and the 
 bandwidth (`model_own_bandwidth`, which the RF-length fault must fail).
 
 The model is at most 6.1 % low, mostly because the stage's input impedance runs from 19 ohm at
-1 GHz to 54 ohm near 25 GHz, where equation (1) takes it constant (see doc/notes).
+1 GHz to 54 ohm near 25 GHz, while equation (1) takes it as constant (see doc/notes).
 
 ## Trim logic
 
