@@ -6,7 +6,7 @@
 xdut in outp outn vcc 0 vdd_logic iref code0 code1 code2 code3 code4 code5 strobe dec tia
 iph 0 pdj dc 0
 
-* reset released at 5 ns; the search ends about 84 ns later
+* reset released at 5 ns; DONE rises 48 clocks later, near 100 ns
 vrst rst_src 0 pwl(0 0 5n 0 5.02n {vdd_logic})
 rrst rst_src rst_n 50
 crst rst_n 0 5f

@@ -260,7 +260,7 @@ machine, on 2026-12-20. It ended SIGNOFF PASS for `signoff/itia.toml` and `signo
 and SIGNOFF OPEN for `signoff/tia.toml`, with `collector_emitter_ramp` at ff_cold its only failed
 item (recorded as out of reach) and every planted fault caught. It took 16 minutes 22 seconds of
 wall time and 116.4 CPU-minutes (6900 s user and 85 s system, from `/usr/bin/time`), against the
-30-minute aim and the 120-CPU-minute limit. Later commits change documents only.
+30-minute aim and the 120-CPU-minute limit. Later commits change documents and one testbench comment only.
 
 The same run on commit 7ba0ced, which differs only in the out-of-reach records, wrote the same
 value in every row and took 14 minutes 38 seconds and 104.6 CPU-minutes. The 12 minutes between
