@@ -10,7 +10,7 @@ DRAWN := itia converter
 EXTRACTED := $(addprefix build/extracted/,$(addsuffix .spice,$(DRAWN)))
 NETLISTS := $(EXTRACTED) cells/tia.spice $(filter-out $(addprefix cells/,$(addsuffix .spice,$(DRAWN))),$(CELLS)) $(STDCELLS)
 
-GENERATED := bench/probes_stress.spice bench/probes_currents.spice bench/thermal_hold.spice bench/prbs7_data.spice bench/prbs7_stress.spice
+GENERATED := generated/probes_stress.spice generated/probes_currents.spice generated/thermal_hold.spice generated/prbs7_data.spice generated/prbs7_stress.spice
 
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
@@ -32,20 +32,20 @@ build/rtl/trim_sar.vvp: rtl/trim_sar.sv rtl/trim_sar_cosim.sv
 
 generated: $(GENERATED)
 
-bench/probes_stress.spice bench/probes_currents.spice &: tools/probes.py cells/tia.spice $(CELLS) $(EXTRACTED)
+generated/probes_stress.spice generated/probes_currents.spice &: tools/probes.py cells/tia.spice $(CELLS) $(EXTRACTED)
 	$(PYTHON) tools/probes.py --cells $(NETLISTS) --nodes "$(DUT_NODES)" \
-		--stress bench/probes_stress.spice --currents bench/probes_currents.spice
+		--stress generated/probes_stress.spice --currents generated/probes_currents.spice
 
-bench/thermal_hold.spice: tools/thermal_hold.py tools/probes.py cells/tia.spice $(CELLS) $(EXTRACTED)
+generated/thermal_hold.spice: tools/thermal_hold.py tools/probes.py cells/tia.spice $(CELLS) $(EXTRACTED)
 	$(PYTHON) tools/thermal_hold.py --cells $(NETLISTS) --nodes "$(DUT_NODES)" --output $@
 
 build/extracted/%.spice: build/gds/%.gds cells/%.spice signoff/%.toml
 	signoff extract signoff/$*.toml $*
 
-bench/prbs7_data.spice: tools/prbs.py
+generated/prbs7_data.spice: tools/prbs.py
 	$(PYTHON) tools/prbs.py --periods 3 --start 130e-9 --amplitude 100e-6 --name prbs7_data > $@
 
-bench/prbs7_stress.spice: tools/prbs.py
+generated/prbs7_stress.spice: tools/prbs.py
 	$(PYTHON) tools/prbs.py --periods 1 --start 1e-9 --amplitude 500e-6 --name prbs7_stress > $@
 
 layout: build/gds/itia.gds build/gds/converter.gds

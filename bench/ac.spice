@@ -2,7 +2,7 @@
 .include bench/fixture.spice
 .include bench/dut.spice
 .include cells/tia.spice
-.include bench/thermal_hold.spice
+.include generated/thermal_hold.spice
 iph 0 pdj dc 0 ac 1
 
 .control

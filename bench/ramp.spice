@@ -22,7 +22,7 @@ cdec dec 0 2f
 .control
 tran 10p 120n 0 100p
 .endc
-.include bench/probes_stress.spice
+.include generated/probes_stress.spice
 
 .control
 alterparam t_vcc=40n
@@ -30,4 +30,4 @@ alterparam t_logic=1n
 reset
 tran 10p 120n 0 100p
 .endc
-.include bench/probes_stress.spice
+.include generated/probes_stress.spice

@@ -2,7 +2,7 @@
 .include bench/fixture.spice
 .include bench/dut.spice
 .include cells/tia.spice
-.include bench/prbs7_stress.spice
+.include generated/prbs7_stress.spice
 xdata 0 pdj prbs7_stress
 
 * Every operating point here needs gmin stepping, so the direct Newton attempt is skipped.
@@ -24,14 +24,14 @@ let supply_ma = -i(vcc) * 1e3
 let code_high = v(vdd_logic)
 print in_v t_v headroom_v tap_drop_v q6_collector_v converter_emitter_v converter_collector_v buffer_base_v buffer_collector_v output_v supply_ma
 .endc
-.include bench/probes_currents.spice
+.include generated/probes_currents.spice
 
 * The step ceiling follows the 12 ps data edges and the chain's 20 to 37 GHz response, which
 * settle within about 25 ps. The PWL corners are breakpoints, so every edge starts on a step.
 .control
 tran 1p 6.5n 0 5p
 .endc
-.include bench/probes_stress.spice
+.include generated/probes_stress.spice
 
 .control
 let vce_mid_v = vce_max_v
@@ -48,7 +48,7 @@ end
 alter vcode5 dc = 0
 tran 1p 6.5n 0 5p
 .endc
-.include bench/probes_stress.spice
+.include generated/probes_stress.spice
 
 .control
 let vce_low_v = vce_max_v
@@ -70,7 +70,7 @@ alter vcode4 dc = op1.code_high
 alter vcode5 dc = op1.code_high
 tran 1p 6.5n 0 5p
 .endc
-.include bench/probes_stress.spice
+.include generated/probes_stress.spice
 
 * worst over the three codes, and the converter pair's own extremes at each
 .control

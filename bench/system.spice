@@ -2,7 +2,7 @@
 
 .include bench/fixture.spice
 .include cells/tia.spice
-.include bench/prbs7_data.spice
+.include generated/prbs7_data.spice
 
 * supplies and reference ramp up together from 1 ns to 11 ns
 .param t_vcc=1n t_logic=1n t_iref=1n t_ramp=10n vcc_start=0 logic_start=0 iref_start=0

@@ -209,7 +209,7 @@ def simulate(folder):
     if not header or not netlist:
         raise ModelError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (run under signoff)")
     includes = [header, netlist, Path(os.environ["PDK_ROOT"], STDCELLS)]
-    includes += [ROOT / "bench" / name for name in ("fixture.spice", "thermal_hold.spice")]
+    includes += [ROOT / "bench" / "fixture.spice", ROOT / "generated" / "thermal_hold.spice"]
     includes += [ROOT / "cells" / "tia.spice", ROOT / "bench" / "model_chain.spice"]
     deck = ["* model bench"] + [f".include {path}" for path in includes] + [".end"]
     Path(folder, "model_chain.sp").write_text("\n".join(deck) + "\n")
