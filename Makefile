@@ -110,7 +110,7 @@ flow:
 
 # Datasheet pictures and table of rows from the last `signoff run signoff/tia.toml`, outside CI; needs matplotlib.
 datasheet:
-	$(PYTHON) tools/datasheet.py build/signoff/tia/spec --config signoff/tia.toml --figures doc --table doc/rows.md
+	$(PYTHON) tools/datasheet.py build/signoff/tia/spec --config signoff/tia.toml --figures doc --table doc/rows.md --datasheet doc/datasheet.md
 
 clean:
 	rm -rf build

@@ -228,3 +228,21 @@ def test_measurements_load_without_matplotlib():
     done = subprocess.run([sys.executable, "-c", "import sys; sys.path.insert(0, 'tools'); import datasheet; "
                            "assert 'matplotlib' not in sys.modules"], cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
+
+
+def test_table_replaces_the_text_between_the_markers():
+    document = f"# Sheet\n\n{datasheet.ROWS_BEGIN}\n| old |\n{datasheet.ROWS_END}\n\nAfter.\n"
+    table = "| Row | Limit |\n|---|---|\n| power | ≤ 110 mW |\n"
+    placed = datasheet.place_table(document, table)
+    assert placed == f"# Sheet\n\n{datasheet.ROWS_BEGIN}\n{table}{datasheet.ROWS_END}\n\nAfter.\n"
+    assert "| old |" not in placed
+
+
+@pytest.mark.parametrize("document", [
+    "no markers at all\n",
+    f"{datasheet.ROWS_BEGIN}\nonly the first\n",
+    f"{datasheet.ROWS_END}\nswapped\n{datasheet.ROWS_BEGIN}\n",
+])
+def test_table_without_both_markers_in_order_fails(document):
+    with pytest.raises(datasheet.DataError):
+        datasheet.place_table(document, "| Row |\n")

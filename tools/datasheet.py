@@ -277,6 +277,18 @@ def rows_table(config, run, corners):
     return "\n".join(lines) + "\n"
 
 
+ROWS_BEGIN = "<!-- rows: written by make datasheet -->"
+ROWS_END = "<!-- end of rows -->"
+
+
+def place_table(document, table):
+    """The document with the text between its rows markers replaced by the table."""
+    begin, end = document.find(ROWS_BEGIN), document.find(ROWS_END)
+    if begin < 0 or end < 0 or end < begin:
+        raise DataError(f"the datasheet needs the lines {ROWS_BEGIN} and {ROWS_END}, in that order")
+    return document[:begin + len(ROWS_BEGIN)] + "\n" + table + document[end:]
+
+
 def _conditions(entries):
     conditions = sorted({condition_of(entry["where"]) for entry in entries} - {""})
     samples = {entry["where"] for entry in entries if re.search(r" sample \d+$", entry["where"])}
@@ -471,6 +483,7 @@ def main(argv=None):
     parser.add_argument("--config", default=str(ROOT / "signoff/tia.toml"))
     parser.add_argument("--figures", required=True, help="folder for the pictures")
     parser.add_argument("--table", required=True, help="Markdown file for the table of rows")
+    parser.add_argument("--datasheet", help="Markdown file whose table between the rows markers is replaced")
     parser.add_argument("--corners", help="corners to draw and tabulate, with commas (default: every corner)")
     args = parser.parse_args(argv)
     try:
@@ -482,6 +495,10 @@ def main(argv=None):
         run = Run(args.runs)
         table = rows_table(config, run, corners)
         curves = collect(config, run, corners)
+        datasheet = place_table(Path(args.datasheet).read_text(), table) if args.datasheet else None
+    except OSError as error:
+        print(f"datasheet: error: {error}", file=sys.stderr)
+        return 1
     except (DataError, eye.MeasurementError) as error:
         print(f"datasheet: error: {error}", file=sys.stderr)
         return 1
@@ -491,6 +508,9 @@ def main(argv=None):
     for path in draw(curves, args.figures, corners):
         print(f"datasheet: wrote {path}")
     print(f"datasheet: wrote {args.table}")
+    if datasheet is not None:
+        Path(args.datasheet).write_text(datasheet)
+        print(f"datasheet: wrote the table of {args.datasheet}")
     return 0
 
 

@@ -77,7 +77,9 @@ Every figure below comes from the CI run named under Runs. The testbench fixture
 
 The table holds every row of the specification and every row the project adds, at each corner. Where a row runs over mismatch samples, the cell holds the worst sample, and for a three-sigma row the binding side of mean ± 3σ. The netlist column says what each row was judged on. "schematic (converter, itia extracted)" means that the input stage and the converter were simulated from Magic's extraction of their drawn layout (capacitance only) and every other block from its schematic with estimated wire loads; signoff itself labels these rows "on the schematic". The model rows judge the real-number model, whose parameters were fitted from that netlist at the same corner. The table was written by `make datasheet` (tools/datasheet.py) from the run's values.
 
+<!-- rows: written by make datasheet -->
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Netlist | Testbench |
+|---|---|---|---|---|---|---|---|---|
 | transimpedance | ≥ 48 dBohm | 52.84 | 50.64 | 51.47 | 54.57 | 54.17 | schematic (converter, itia extracted) | ac |
 | bandwidth | ≥ 15 GHz | 23.89 | 19.94 | 18.5 | 30.94 | 27.93 | schematic (converter, itia extracted) | ac |
 | peaking | ≤ 2 dB | 1.176 | 1.008 | 1.078 | 1.284 | 1.393 | schematic (converter, itia extracted) | ac |
@@ -118,6 +120,7 @@ The table holds every row of the specification and every row the project adds, a
 | trim_temperature_drift | ≤ 4.5 mV | – | 3.906 | – | 4.201 | – | schematic (converter, itia extracted) | trim_drift, 10 samples |
 | dac_reach | ≥ 6 mV | 42.31 | 30.28 | 40.48 | 42.01 | 46.09 | schematic (converter, itia extracted) | dac_reach, 3sigma of 50 samples |
 | model_own_bandwidth | ≥ 15 GHz | 22.6 | 18.85 | 17.37 | 29.93 | 26.69 | model, fitted on schematic (converter, itia extracted) | model |
+<!-- end of rows -->
 
 Every binding row of the specification is met at every corner. One project row is missed and marked out of reach: `collector_emitter_ramp` holds the npn13G2 collector-emitter voltage to 1.5 V while the supplies ramp with IREF late, and the input stage's common-emitter pair reaches 1.58 V at ff_cold while VCC passes 1.70 V, where the stage has almost no headroom and the pair's collector sits within 0.1 V of VCC. It is met at ff_hot (1.37 V), and the steady state holds 1.5 V at every corner. A hand run of the same ramp over 1 µs at ff_cold, outside CI, gives 1.573 V with IREF absent and 1.499 V with IREF applied together with VCC. The stretch bandwidth of 20 GHz is missed at ss_cold and ss_hot and the stretch noise of 2 µA at ss_hot and ff_hot.
 
