@@ -10,7 +10,7 @@ DRAWN := itia converter
 EXTRACTED := $(addprefix build/extracted/,$(addsuffix .spice,$(DRAWN)))
 NETLISTS := $(EXTRACTED) cells/tia.spice $(filter-out $(addprefix cells/,$(addsuffix .spice,$(DRAWN))),$(CELLS)) $(STDCELLS)
 
-GENERATED := generated/probes_stress.spice generated/probes_currents.spice generated/thermal_hold.spice generated/prbs7_data.spice generated/prbs7_stress.spice
+GENERATED := generated/probes_stress.spice generated/probes_currents.spice generated/probes_resistors.spice generated/thermal_hold.spice generated/prbs7_data.spice generated/prbs7_stress.spice
 
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
@@ -32,9 +32,10 @@ build/rtl/trim_sar.vvp: rtl/trim_sar.sv rtl/trim_sar_cosim.sv
 
 generated: $(GENERATED)
 
-generated/probes_stress.spice generated/probes_currents.spice &: tools/probes.py cells/tia.spice $(CELLS) $(EXTRACTED)
+generated/probes_stress.spice generated/probes_currents.spice generated/probes_resistors.spice &: tools/probes.py cells/tia.spice $(CELLS) $(EXTRACTED)
 	$(PYTHON) tools/probes.py --cells $(NETLISTS) --nodes "$(DUT_NODES)" \
-		--stress generated/probes_stress.spice --currents generated/probes_currents.spice
+		--stress generated/probes_stress.spice --currents generated/probes_currents.spice \
+		--resistors generated/probes_resistors.spice
 
 generated/thermal_hold.spice: tools/thermal_hold.py tools/probes.py cells/tia.spice $(CELLS) $(EXTRACTED)
 	$(PYTHON) tools/thermal_hold.py --cells $(NETLISTS) --nodes "$(DUT_NODES)" --output $@

@@ -14,7 +14,7 @@ rrs rs ref 50
 
 * bias currents from the bias block, so that the DAC's feed follows temperature as in the IP
 iref vcc iref dc 100u
-xbias iref vcc 0 0 0 ibc ih ibb ibd 0 vcas bias
+xbias iref vcc 0 0 ibc ih ibb ibd 0 vcas bias
 
 xconv t ref cp cn cvp cvn vcc 0 ih ibc converter
 xbuf cvp cvn outp outn vcc 0 ibb buffer

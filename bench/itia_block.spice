@@ -3,7 +3,7 @@
 vcc vcc 0 dc {vdd}
 * bias block from the bench reference, so that I_H follows the corner
 iref vcc iref dc 100u
-xbias iref vcc 0 ib ih 0 0 0 0 0 vcas bias
+xbias iref vcc 0 ih 0 0 0 0 0 vcas bias
 
 * photodiode, pad and bond wire
 iph 0 pdj dc 0 ac 1
@@ -15,7 +15,7 @@ cin in 0 15f
 
 * stage under test, converter input as 30 fF at T and REF
 vitia vcc vcci dc 0
-xitia in t ref lt f f fr fr vcci 0 ih ib vcas itia
+xitia in t ref lt f f fr fr vcci 0 ih vcas itia
 xlitia vcc lt inductor l=100p
 xct t 0 cparasitic c=30f
 xcr ref 0 cparasitic c=30f
@@ -24,8 +24,8 @@ xcr ref 0 cparasitic c=30f
 vcc2 vcc2 0 dc {vdd}
 iin 0 in2 dc 0 ac 1
 iref2 vcc2 iref2 dc 100u
-xbias2 iref2 vcc2 0 ib2 ih2 0 0 0 0 0 vcas2 bias
-xitia2 in2 t2 ref2 lt2 f2 f2 fr2 fr2 vcc2 0 ih2 ib2 vcas2 itia
+xbias2 iref2 vcc2 0 ih2 0 0 0 0 0 vcas2 bias
+xitia2 in2 t2 ref2 lt2 f2 f2 fr2 fr2 vcc2 0 ih2 vcas2 itia
 xlitia2 vcc2 lt2 inductor l=100p
 xct2 t2 0 cparasitic c=30f
 xcr2 ref2 0 cparasitic c=30f

@@ -1,5 +1,5 @@
 * bias: reference mirrors and the headroom current I_H
-.subckt bias iref vcc gnd ib_itia ih_itia ib_conv ih_conv ib_buf ib_dac ib_cmp vcas
+.subckt bias iref vcc gnd ih_itia ib_conv ih_conv ib_buf ib_dac ib_cmp vcas
 
 * reference input, 100 uA from the bench
 xmn0 iref iref gnd gnd sg13_hv_nmos w=10u l=1u ng=2 as=1.7e-12 ad=1.7e-12 ps=11.4u pd=11.4u   $ diode, Vgs about 1 V
@@ -7,7 +7,6 @@ xmn1 pref iref gnd gnd sg13_hv_nmos w=10u l=1u ng=2 as=1.7e-12 ad=1.7e-12 ps=11.
 
 * fixed currents, 100 uA each
 xmp0 pref pref vcc vcc sg13_hv_pmos w=40u l=1u ng=4 as=6.8e-12 ad=6.8e-12 ps=43u pd=43u   $ diode; wide for about 0.35 V overdrive
-xmp1 ib_itia pref vcc vcc sg13_hv_pmos w=40u l=1u ng=4 as=6.8e-12 ad=6.8e-12 ps=43u pd=43u
 xmp2 ib_conv pref vcc vcc sg13_hv_pmos w=40u l=1u ng=4 as=6.8e-12 ad=6.8e-12 ps=43u pd=43u
 xmp3 ib_buf pref vcc vcc sg13_hv_pmos w=40u l=1u ng=4 as=6.8e-12 ad=6.8e-12 ps=43u pd=43u
 xmp5 ib_cmp pref vcc vcc sg13_hv_pmos w=40u l=1u ng=4 as=6.8e-12 ad=6.8e-12 ps=43u pd=43u
@@ -18,6 +17,9 @@ xqa hd2 hd2 hd1 gnd npn13G2 Nx=1      $ two diodes, same density as the mirror b
 xqb hd1 hd1 gnd gnd npn13G2 Nx=1
 xqc hc hd1 gnd gnd npn13G2 Nx=1       $ copy of I_H
 xrd phd hc gnd rppd w=1u l=15u b=0    $ 4 kohm keeps Vce(qc) under 1.4 V at ff
+* The mirror's gate line rides up with a fast VCC ramp before I_H flows, and qc then saw 1.53 V
+* at ff_cold. The capacitor holds the collector back until the current arrives.
+xchc hc gnd cap_cmim w=18.3u l=18.3u   $ 0.5 pF
 xmph phd phd vcc vcc sg13_hv_pmos w=40u l=1u ng=4 as=6.8e-12 ad=6.8e-12 ps=43u pd=43u
 xmh1 ih_itia phd vcc vcc sg13_hv_pmos w=40u l=1u ng=4 as=6.8e-12 ad=6.8e-12 ps=43u pd=43u
 xmh2 ih_conv phd vcc vcc sg13_hv_pmos w=40u l=1u ng=4 as=6.8e-12 ad=6.8e-12 ps=43u pd=43u
@@ -64,7 +66,7 @@ xd2 d2 d2 gnd gnd npn13G2 Nx=4
 xccas vcas gnd cap_cmim w=20u l=20u   $ 600 fF
 
 * wire loads
-xcw1 pref gnd cparasitic c=20f   $ gate line to five mirrors
+xcw1 pref gnd cparasitic c=20f   $ gate line to four mirrors
 xcw2 phd gnd cparasitic c=10f
 xcw5 pp gnd cparasitic c=5f   $ gate line to the DAC's feed
 xcw6 pa gnd cparasitic c=3f   $ base line of the delta Vbe pair

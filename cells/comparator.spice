@@ -1,20 +1,20 @@
-* Latched comparator: npn preamplifier, divider level shift, StrongARM and set-reset latch
+* comparator: npn preamplifier, divider level shift, StrongARM and set-reset latch
 .subckt comparator inp inn strobe dec vcc vdd_logic gnd ib
 
 * bias mirror
-xmb0 ib ib gnd gnd sg13_hv_nmos w=4u l=1u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06                         ; 100 uA at about 1 V of Vgs, long L for matching
-xmt1 tail1 ib gnd gnd sg13_hv_nmos w=10u l=1u ng=2 as=3.4e-12 ad=3.4e-12 ps=2.068e-05 pd=2.068e-05                     ; x2.5, 250 uA first-stage tail
-xmt2 tail2 ib gnd gnd sg13_hv_nmos w=8u l=1u ng=2 as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05                    ; x2, 200 uA second-stage tail
-xmt3 tail3 ib gnd gnd sg13_hv_nmos w=8u l=1u ng=2 as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05                    ; x2, 200 uA third-stage tail
-xmt4 tail4 ib gnd gnd sg13_hv_nmos w=8u l=1u ng=2 as=2.72e-12 ad=2.72e-12 ps=1.668e-05 pd=1.668e-05                    ; x2, 200 uA fourth-stage tail
+xmb0 ib ib gnd gnd sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ 100 uA at about 1 V of Vgs, long L for matching
+xmt1 tail1 ib gnd gnd sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u   $ x2.5, 250 uA first-stage tail
+xmt2 tail2 ib gnd gnd sg13_hv_nmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u   $ x2, 200 uA second-stage tail
+xmt3 tail3 ib gnd gnd sg13_hv_nmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u   $ x2, 200 uA third-stage tail
+xmt4 tail4 ib gnd gnd sg13_hv_nmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u   $ x2, 200 uA fourth-stage tail
 xcw_ib ib gnd cparasitic c=5f
 xcw_tail1 tail1 gnd cparasitic c=10f
 xcw_tail2 tail2 gnd cparasitic c=4f
 
 * input isolation
-xrip inp bp gnd rppd w=1u l=3.6u    ; 1 kohm keeps the 0.5 pF input off the output pads, 2 % shelf
+xrip inp bp gnd rppd w=1u l=3.6u   $ 1 kohm keeps the 0.5 pF input off the output pads, 2 % shelf
 xrin inn bn gnd rppd w=1u l=3.6u
-xcw_bp bp gnd cparasitic c=15f   ; base rail along a row of 32 devices
+xcw_bp bp gnd cparasitic c=15f   $ base rail along a row of 32 devices
 xcw_bn bn gnd cparasitic c=15f
 
 * first stage
@@ -84,7 +84,7 @@ xq1n29 o1p bn tail1 gnd npn13G2 Nx=1
 xq1n30 o1p bn tail1 gnd npn13G2 Nx=1
 xq1n31 o1p bn tail1 gnd npn13G2 Nx=1
 xq1n32 o1p bn tail1 gnd npn13G2 Nx=1
-xr1p vcc o1p gnd rppd w=4u l=16u    ; 1 kohm, gain near 5 holds the Miller load on the base rail to 0.5 pF; 64 um2 for 0.3 % matching
+xr1p vcc o1p gnd rppd w=4u l=16u   $ 1 kohm, gain near 5 holds the Miller load on the base rail to 0.5 pF; 64 um2 for 0.3 % matching
 xr1n vcc o1n gnd rppd w=4u l=16u
 xcw_o1p o1p gnd cparasitic c=15f
 xcw_o1n o1n gnd cparasitic c=15f
@@ -110,7 +110,7 @@ xq2n5 o2p o1n tail2 gnd npn13G2 Nx=1
 xq2n6 o2p o1n tail2 gnd npn13G2 Nx=1
 xq2n7 o2p o1n tail2 gnd npn13G2 Nx=1
 xq2n8 o2p o1n tail2 gnd npn13G2 Nx=1
-xr2p vcc o2p gnd rppd w=2u l=11.4u    ; 1.5 kohm, 0.3 V full swing, gain near 5.5
+xr2p vcc o2p gnd rppd w=2u l=11.4u   $ 1.5 kohm, 0.3 V full swing, gain near 5.5
 xr2n vcc o2n gnd rppd w=2u l=11.4u
 xcw_o2p o2p gnd cparasitic c=6f
 xcw_o2n o2n gnd cparasitic c=6f
@@ -120,7 +120,7 @@ xq3p1 o3n o2p tail3 gnd npn13G2 Nx=1
 xq3p2 o3n o2p tail3 gnd npn13G2 Nx=1
 xq3n1 o3p o2n tail3 gnd npn13G2 Nx=1
 xq3n2 o3p o2n tail3 gnd npn13G2 Nx=1
-xr3p vcc o3p gnd rppd w=2u l=11.4u    ; 1.5 kohm, as the second stage
+xr3p vcc o3p gnd rppd w=2u l=11.4u
 xr3n vcc o3n gnd rppd w=2u l=11.4u
 xcw_o3p o3p gnd cparasitic c=5f
 xcw_o3n o3n gnd cparasitic c=5f
@@ -133,7 +133,7 @@ xq4p1 o4n o3p tail4 gnd npn13G2 Nx=1
 xq4p2 o4n o3p tail4 gnd npn13G2 Nx=1
 xq4n1 o4p o3n tail4 gnd npn13G2 Nx=1
 xq4n2 o4p o3n tail4 gnd npn13G2 Nx=1
-xr4p vcc o4p gnd rppd w=2u l=9.5u    ; 1.25 kohm, 0.25 V swing plus 70 mV of divider current
+xr4p vcc o4p gnd rppd w=2u l=9.5u   $ 1.25 kohm, 0.25 V swing plus 70 mV of divider current
 xr4n vcc o4n gnd rppd w=2u l=9.5u
 xcw_o4p o4p gnd cparasitic c=5f
 xcw_o4n o4n gnd cparasitic c=5f
@@ -144,11 +144,11 @@ xcw_tail4 tail4 gnd cparasitic c=3f
 * 2.625 V) with the preamplifier off, whichever supply or bias comes first.
 * Its ratio error turns the 2.2 V common mode into a differential input of
 * the latch, so the four resistors are large rppd (about 0.1 % each).
-xrdtp o4p lp gnd rppd w=2u l=174u   ; 23 kohm top, light load on o4p
-xrdbp lp gnd gnd rppd w=2u l=132u   ; 17 kohm bottom, ratio 0.43 keeps the latch inputs near 0.95 V
+xrdtp o4p lp gnd rppd w=2u l=174u   $ 23 kohm top, light load on o4p
+xrdbp lp gnd gnd rppd w=2u l=132u   $ 17 kohm bottom, ratio 0.43 keeps the latch inputs near 0.95 V
 xrdtn o4n ln gnd rppd w=2u l=174u
 xrdbn ln gnd gnd rppd w=2u l=132u
-xclp lp gnd cap_cmim w=3.6u l=3.6u   ; 20 fF soaks up the latch kickback
+xclp lp gnd cap_cmim w=3.6u l=3.6u   $ 20 fF soaks up the latch kickback
 xcln ln gnd cap_cmim w=3.6u l=3.6u
 xcw_lp lp gnd cparasitic c=3f
 xcw_ln ln gnd cparasitic c=3f
@@ -159,9 +159,9 @@ xcw_ln ln gnd cparasitic c=3f
 * broke the 1.32 V that an sg13_lv device may see at the fast corners.
 * The drop comes from a resistor divider, so it is there whenever VDD_LOGIC
 * is, even with IREF still off.
-xrl vdd_logic vlatch gnd rppd w=2u l=7.6u   ; 1 kohm
-xrls vlatch gnd gnd rppd w=1u l=43u         ; 12 kohm, about 100 uA and a 0.1 V drop
-xcl vlatch gnd cap_cmim w=36u l=36u   ; 2 pF holds the rail through a decision
+xrl vdd_logic vlatch gnd rppd w=2u l=7.6u   $ 1 kohm
+xrls vlatch gnd gnd rppd w=1u l=43u   $ 12 kohm, about 100 uA and a 0.1 V drop
+xcl vlatch gnd cap_cmim w=36u l=36u   $ 2 pF holds the rail through a decision
 xcw_vlatch vlatch gnd cparasitic c=10f
 
 * internal clock
@@ -170,32 +170,32 @@ xcw_vlatch vlatch gnd cparasitic c=10f
 * kicked clkb and the precharged latch nodes above VDD_LOGIC. The divider
 * keeps the gate 10 % below the strobe's own high level, so a small dip of
 * clkb under ground cannot put 1.32 V across the inverter.
-xrsf strobe strobe_f gnd rppd w=1u l=7.2u   ; 2 kohm
-xrsg strobe_f gnd gnd rppd w=1u l=65u       ; 18 kohm, ratio 0.9
-xcsf strobe_f gnd cap_cmim w=3.6u l=3.6u    ; 20 fF
-xmc1n clkb strobe_f gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06             ; small first stage, slow edge
-xmc1p clkb strobe_f vlatch vlatch sg13_lv_pmos w=0.6u l=0.13u ng=1 as=2.04e-13 ad=2.04e-13 ps=1.88e-06 pd=1.88e-06 ; twice the NMOS for a symmetric edge
-xmc2n clk clkb gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06                    ; drives tail and precharge
-xmc2p clk clkb vlatch vlatch sg13_lv_pmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06          ; slow rising edge, less kick on o1 and o2
+xrsf strobe strobe_f gnd rppd w=1u l=7.2u   $ 2 kohm
+xrsg strobe_f gnd gnd rppd w=1u l=65u   $ 18 kohm, ratio 0.9
+xcsf strobe_f gnd cap_cmim w=3.6u l=3.6u   $ 20 fF
+xmc1n clkb strobe_f gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ small first stage, slow edge
+xmc1p clkb strobe_f vlatch vlatch sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmc2n clk clkb gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmc2p clk clkb vlatch vlatch sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ slow rising edge, less kick on o1 and o2
 xcw_clkb clkb gnd cparasitic c=2f
 xcw_clk clk gnd cparasitic c=4f
 
 * StrongARM latch
-xmtail tail clk gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06                   ; fast tail
-xmin1 x1 lp tail gnd sg13_lv_nmos w=2u l=0.5u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06                       ; long L for a few mV of latch offset
-xmin2 x2 ln tail gnd sg13_lv_nmos w=2u l=0.5u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06                       ; matches xmin1
-xmn1 o1 o2 x1 gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06                         ; minimum L for fast regeneration
-xmn2 o2 o1 x2 gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06                         ; matches xmn1
-xmp1 o1 o2 vlatch vlatch sg13_lv_pmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06            ; same width as xmn1, weaker
-xmp2 o2 o1 vlatch vlatch sg13_lv_pmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06            ; matches xmp1
-xmr1 o1 clk vlatch vlatch sg13_lv_pmos w=0.3u l=0.13u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06         ; precharge in under 1 ns, small Cgd
-xmr2 o2 clk vlatch vlatch sg13_lv_pmos w=0.3u l=0.13u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06         ; matches xmr1
+xmtail tail clk gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmin1 x1 lp tail gnd sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ long L for a few mV of latch offset
+xmin2 x2 ln tail gnd sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmn1 o1 o2 x1 gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmn2 o2 o1 x2 gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmp1 o1 o2 vlatch vlatch sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmp2 o2 o1 vlatch vlatch sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmr1 o1 clk vlatch vlatch sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ precharge in under 1 ns, small Cgd
+xmr2 o2 clk vlatch vlatch sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * The source nodes need their own precharge. Left to charge through xmn1 and
 * xmn2, they reached only 0.51 V of a 0.98 V rail at ss, 100 C and 1.08 V, so
 * the cross-coupled pair conducted from the start of each decision and its
 * mismatch was hardly divided by the input pair's gain.
-xmr3 x1 clk vlatch vlatch sg13_lv_pmos w=0.3u l=0.13u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06         ; x1 to the rail in under 1 ns
-xmr4 x2 clk vlatch vlatch sg13_lv_pmos w=0.3u l=0.13u ng=1 as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06         ; matches xmr3
+xmr3 x1 clk vlatch vlatch sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ x1 to the rail in under 1 ns
+xmr4 x2 clk vlatch vlatch sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xcw_tail tail gnd cparasitic c=2f
 xcw_x1 x1 gnd cparasitic c=2f
 xcw_x2 x2 gnd cparasitic c=2f
@@ -205,23 +205,23 @@ xcw_o2 o2 gnd cparasitic c=2f
 * set-reset latch
 * Inverters give o1 and o2 the same load whatever the latch holds. Wired
 * straight to the latch gates, the held state tipped the next decision.
-xmi1n set o1 gnd gnd sg13_lv_nmos w=0.5u l=0.4u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06                     ; long L, slow falling edge
-xmi1p set o1 vlatch vlatch sg13_lv_pmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06          ; twice the NMOS
-xmi2n reset o2 gnd gnd sg13_lv_nmos w=0.5u l=0.4u ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06                   ; matches xmi1n
-xmi2p reset o2 vlatch vlatch sg13_lv_pmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06        ; matches xmi1p
+xmi1n set o1 gnd gnd sg13_lv_nmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ long L, slow falling edge
+xmi1p set o1 vlatch vlatch sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmi2n reset o2 gnd gnd sg13_lv_nmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmi2p reset o2 vlatch vlatch sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * Set and reset pull one side of a weak cross-coupled pair to ground. A NOR
 * latch left its PMOS stack node floating, and gate edges lifted it 0.15 V
 * above VDD_LOGIC at each decision.
-xmss qb set gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06                       ; overrides the keeper
-xmsr q reset gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06                      ; matches xmss
-xmkqp q qb vlatch vlatch sg13_lv_pmos w=0.6u l=0.13u ng=1 as=2.04e-13 ad=2.04e-13 ps=1.88e-06 pd=1.88e-06          ; weak keeper, set and reset overcome it
-xmkqn q qb gnd gnd sg13_lv_nmos w=0.6u l=0.13u ng=1 as=2.04e-13 ad=2.04e-13 ps=1.88e-06 pd=1.88e-06                     ; holds the low side
-xmkbp qb q vlatch vlatch sg13_lv_pmos w=0.6u l=0.13u ng=1 as=2.04e-13 ad=2.04e-13 ps=1.88e-06 pd=1.88e-06          ; matches xmkqp, set and reset overcome it
-xmkbn qb q gnd gnd sg13_lv_nmos w=0.6u l=0.13u ng=1 as=2.04e-13 ad=2.04e-13 ps=1.88e-06 pd=1.88e-06                     ; matches xmkqn
+xmss qb set gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ overrides the keeper
+xmsr q reset gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmkqp q qb vlatch vlatch sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u   $ weak keeper, set and reset overcome it
+xmkqn q qb gnd gnd sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmkbp qb q vlatch vlatch sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmkbn qb q gnd gnd sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * output driver
-xmdn dec qb gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06                       ; drives the kit buffer and wire
-xmdp dec qb vlatch vlatch sg13_lv_pmos w=2u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06           ; twice the NMOS
+xmdn dec qb gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmdp dec qb vlatch vlatch sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcw_set set gnd cparasitic c=2f
 xcw_reset reset gnd cparasitic c=2f
 xcw_q q gnd cparasitic c=2f

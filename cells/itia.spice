@@ -1,6 +1,6 @@
 * itia: shunt-feedback input stage and its full-scale DC replica
 
-.subckt itia in t ref lt f fb fr fbr vcc gnd ih ib vcas
+.subckt itia in t ref lt f fb fr fbr vcc gnd ih vcas
 
 * cascode half of the gain stage
 * Every device on IN is a unit of Nx=1 at about 0.5 mA.
@@ -25,10 +25,12 @@ xq4b tap in gnd gnd npn13G2 Nx=1
 * shared load
 * Each load is four bars, as is each of the replica's, so that stage and replica share one
 * common-centroid resistor row.
-xrl1a lt t gnd rppd w=1u l=2.4u   $ 165 ohm for four, sets the gain current to H/RL1
-xrl1b lt t gnd rppd w=1u l=2.4u
-xrl1c lt t gnd rppd w=1u l=2.4u
-xrl1d lt t gnd rppd w=1u l=2.4u
+* RL1 carries the whole gain current, 7.5 mA at ff_hot, so its bars are 2 um wide to stay under
+* the 1.2 mA per um that rppd allows.
+xrl1a lt t gnd rppd w=2u l=5.04u   $ 172 ohm for four, sets the gain current to H/RL1
+xrl1b lt t gnd rppd w=2u l=5.04u
+xrl1c lt t gnd rppd w=2u l=5.04u
+xrl1d lt t gnd rppd w=2u l=5.04u
 xrl2a t tap gnd rppd w=1u l=3.12u   $ 214 ohm for four, tap window with half the gain current
 xrl2b t tap gnd rppd w=1u l=3.12u
 xrl2c t tap gnd rppd w=1u l=3.12u
@@ -36,9 +38,12 @@ xrl2d t tap gnd rppd w=1u l=3.12u
 * The tap bypass lets the tap follow T above a few GHz. Without it the CE pair's collector pole
 * at the tap and its Miller charge cut the bandwidth.
 xctap t tap cap_cmim w=20u l=20u   $ 0.6 pF, 1 pF adds 0.2 dB of peaking for 0.3 GHz
-* The fixed 0.6 mA through RL2 keeps the tap drop inside 0.45 to 0.75 V over corners, where
-* a drop proportional to the headroom alone would overrun the window at ff_hot.
-xmtap tap ib gnd gnd sg13_hv_nmos w=24u l=0.5u ng=4 as=6.7p ad=5.0p ps=33u pd=25u   $ 6x ib
+* A resistor from the tap to ground adds about 0.6 mA through RL2, which keeps the tap drop
+* inside 0.45 to 0.75 V over corners, where a drop proportional to the headroom alone would
+* overrun the window at ff_hot. Its current falls as the tap falls at the fast hot corner, where
+* a fixed sink would push the drop up. It also conducts while VCC ramps with IREF still off, and
+* holds the CE pair's collector down then, which a mirror of IREF cannot.
+xrtap tap gnd gnd rppd w=1u l=7.3u   $ 1.9 kohm
 
 * feedforward
 xq5a f in gnd gnd npn13G2 Nx=1
@@ -87,15 +92,15 @@ xr6b c6r ref fr gnd npn13G2 Nx=1
 xr6c c6r ref fr gnd npn13G2 Nx=1
 xr6d c6r ref fr gnd npn13G2 Nx=1
 xrlr vcc ltr gnd rsil w=32u l=3.1u   $ 0.96 ohm, the inductor's series R
-xrl1ra ltr ref gnd rppd w=1u l=2.4u   $ four bars as RL1
-xrl1rb ltr ref gnd rppd w=1u l=2.4u
-xrl1rc ltr ref gnd rppd w=1u l=2.4u
-xrl1rd ltr ref gnd rppd w=1u l=2.4u
+xrl1ra ltr ref gnd rppd w=2u l=5.04u   $ four bars as RL1
+xrl1rb ltr ref gnd rppd w=2u l=5.04u
+xrl1rc ltr ref gnd rppd w=2u l=5.04u
+xrl1rd ltr ref gnd rppd w=2u l=5.04u
 xrl2ra ref tapr gnd rppd w=1u l=3.12u   $ four bars as RL2
 xrl2rb ref tapr gnd rppd w=1u l=3.12u
 xrl2rc ref tapr gnd rppd w=1u l=3.12u
 xrl2rd ref tapr gnd rppd w=1u l=3.12u
-xmtapr tapr ib gnd gnd sg13_hv_nmos w=24u l=0.5u ng=4 as=6.7p ad=5.0p ps=33u pd=25u   $ 6x ib as the tap sink
+xrtapr tapr gnd gnd rppd w=1u l=7.3u   $ as the tap resistor
 xrc6ra vcc c6r gnd rppd w=1u l=2.93u   $ four bars as RC6
 xrc6rb vcc c6r gnd rppd w=1u l=2.93u
 xrc6rc vcc c6r gnd rppd w=1u l=2.93u
@@ -109,9 +114,5 @@ xrfrd fbr inr gnd rppd w=0.5u l=2u
 * headroom current input
 xmh ih ih gnd gnd sg13_hv_nmos w=4u l=0.5u ng=1 as=1.4p ad=1.4p ps=8.7u pd=8.7u
 xcih ih gnd cap_cmim w=10u l=10u   $ 150 fF, quiets the sink gates
-
-* ib diode for the tap sinks
-xmb ib ib gnd gnd sg13_hv_nmos w=4u l=0.5u ng=1 as=1.4p ad=1.4p ps=8.7u pd=8.7u
-xcib ib gnd cap_cmim w=10u l=10u
 
 .ends itia

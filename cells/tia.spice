@@ -2,10 +2,10 @@
 .subckt tia in outp outn vcc gnd vdd_logic iref code0 code1 code2 code3 code4 code5 strobe dec
 
 * bias
-xbias iref vcc gnd ib_itia ih_itia ib_conv ih_conv ib_buf ib_dac ib_cmp vcas bias
+xbias iref vcc gnd ih_itia ib_conv ih_conv ib_buf ib_dac ib_cmp vcas bias
 
 * input stage, its replica and the gain-stage peaking inductor
-xitia in t ref lt f fb fr fbr vcc gnd ih_itia ib_itia vcas itia
+xitia in t ref lt f fb fr fbr vcc gnd ih_itia vcas itia
 xlitia vcc lt inductor l=100p
 
 * feedback loops, closed here

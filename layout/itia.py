@@ -77,11 +77,11 @@ def last_track(channel):
 
 
 FEEDBACK_TOP = MOS_TOP = last_track("a") - 2.4
-TRACKS["z"] = (MOS_TOP - 8.0, -1.2, ["gnd", "ih", "ib", "fb", "fbr"])
+TRACKS["z"] = (MOS_TOP - 8.0, -1.2, ["gnd", "ih", "fb", "fbr"])
 ROW2_Y = last_track("upper") + 4.6
 TRACKS["w"] = (ROW2_Y + 4.4, 1.2, ["t", "", "ref", "c6", "c6r", "gnd"])
 LOAD_BOTTOM = last_track("w") + 1.5
-TRACKS["x"] = (LOAD_BOTTOM + 4.7, 1.2, ["lt", "tap", "tapr", "vcc", "ltr"])
+TRACKS["x"] = (LOAD_BOTTOM + 6.7, 1.2, ["lt", "tap", "tapr", "vcc", "ltr"])
 WIDE = {"gnd": 1.0, "f": 0.9, "c6": 0.9, "vcc": 0.8}
 taps = {}
 
@@ -158,14 +158,14 @@ for index, kind in enumerate(ROW2):
 # load resistor row
 # The stage's loads in the middle, the replica's at both ends, as in the npn rows.
 LOADS = {  # width, length, bottom net, top net
-    "rl1": (1.0, 2.4, "t", "lt"), "rl2": (1.0, 3.12, "t", "tap"), "rc6": (1.0, 2.93, "c6", "vcc"),
-    "rl1r": (1.0, 2.4, "ref", "ltr"), "rl2r": (1.0, 3.12, "ref", "tapr"), "rc6r": (1.0, 2.93, "c6r", "vcc"),
-    "dummy": (1.0, 2.4, "gnd", "gnd"),
+    "rl1": (2.0, 5.04, "t", "lt"), "rl2": (1.0, 3.12, "t", "tap"), "rc6": (1.0, 2.93, "c6", "vcc"),
+    "rl1r": (2.0, 5.04, "ref", "ltr"), "rl2r": (1.0, 3.12, "ref", "tapr"), "rc6r": (1.0, 2.93, "c6r", "vcc"),
+    "dummy": (2.0, 5.04, "gnd", "gnd"),
 }
 STAGE_LOADS = ["rl1", "rl2", "rc6", "rl1", "rl2", "rc6"]
 REPLICA_LOADS = ["rl1r", "rl2r", "rc6r", "rl1r", "rl2r", "rc6r"]
 LOAD_ROW = (["dummy"] + REPLICA_LOADS + STAGE_LOADS + STAGE_LOADS[::-1] + REPLICA_LOADS[::-1] + ["dummy"])
-RESISTOR_PITCH = 2.4
+RESISTOR_PITCH = 3.4
 # The strap from T to the bypass's top plate comes down between two load bars.
 TAP_BYPASS_LEFT = CENTER - 10.0 - RESISTOR_PITCH / 2
 
@@ -211,16 +211,29 @@ for index, kind in enumerate(FEEDBACK_ROW):
         via(x, top_terminal, 0, 3)
         vline(M4, x, top_terminal, tap("a", top_net, x, 3), 0.4)
 
-# current sinks and diodes beside the feedback resistors, the stage's on the left and the
-# replica's on the right, each tap sink nearest the middle
-# Drains go up to channel a on Metal4; gates and sources go down to channel z.
+# current sinks, diode and tap resistors beside the feedback resistors, the stage's on the left
+# and the replica's on the right, each tap resistor nearest the middle
+# Drains and the resistors' tops go up to channel a on Metal4; gates, sources and the resistors'
+# bottoms go down to channel z.
 STAGE_SINKS_X = CENTER - 30.0
-SINK_GROUPS = [  # first x, then width, fingers, drain, gate of each
-    (STAGE_SINKS_X, [(4, 1, "ib", "ib"), (4, 1, "ih", "ih"), (20, 4, "f", "ih"), (24, 4, "tap", "ib")]),
-    (FEEDBACK_CENTER + 12.5, [(24, 4, "tapr", "ib"), (20, 4, "fr", "ih")]),
+TAP_RESISTOR = (1.0, 7.3)  # width, length
+SINK_GROUPS = [  # first x, then width, fingers, drain, gate of each sink, or the net of a tap resistor
+    (STAGE_SINKS_X, [(4, 1, "ih", "ih"), (20, 4, "f", "ih"), "tap"]),
+    (FEEDBACK_CENTER + 12.5, ["tapr", (20, 4, "fr", "ih")]),
 ]
 for x, group in SINK_GROUPS:
-    for width, fingers, drain, gate in group:
+    for entry in group:
+        if isinstance(entry, str):
+            width, length = TAP_RESISTOR
+            middle = x + width / 2
+            place(pcell("rppd", w=f"{width:g}u", l=f"{length:g}u"), x, MOS_TOP - length)
+            top_terminal, bottom_terminal = MOS_TOP + 0.28, MOS_TOP - length - 0.28
+            via(middle, top_terminal, 0, 3)
+            vline(M4, middle, top_terminal, tap("a", entry, middle, 3), 0.4)
+            box(M1, x + 0.02, tap("z", "gnd", middle, 0), x + width - 0.02, bottom_terminal)
+            x += width + 3.0
+            continue
+        width, fingers, drain, gate = entry
         height = width / fingers
         bottom = MOS_TOP - height
         place(pcell("nmosHV", w=f"{width:g}u", l="0.5u", ng=str(fingers)), x, bottom)
@@ -254,7 +267,6 @@ for x, group in SINK_GROUPS:
 CAPACITORS = [  # left, bottom, side, top net and channel, bottom net and channel
     (TAP_BYPASS_LEFT, last_track("x") + 2.0, 20.0, ("t", "w"), ("tap", "x")),
     (STAGE_SINKS_X - 11.0, last_track("z") - 12.2, 10.0, ("ih", "z"), ("gnd", "z")),
-    (STAGE_SINKS_X + 3.0, last_track("z") - 12.2, 10.0, ("ib", "z"), ("gnd", "z")),
 ]
 for left, bottom, side, (top_net, top_channel), (bottom_net, bottom_channel) in CAPACITORS:
     capacitor = pcell("cmim", w=f"{side:g}u", l=f"{side:g}u")
@@ -279,10 +291,12 @@ for left, bottom, side, (top_net, top_channel), (bottom_net, bottom_channel) in 
 # links between channels on Metal4
 # Those across the input row keep 0.8 um off the second row's cell centres, where its
 # emitter stubs come down on Metal3.
-# Those through the load row and channel w run midway between two load bars.
+# Those through the load row and channel w run midway between two load bars. The tapr link
+# across the input row shares its x with the one up through the load row, so that their via
+# stacks on the upper channel merge.
 LINKS = [  # net, lower channel, upper channel, x
     ("f", "a", "upper", 10 * PITCH - 0.8), ("tap", "a", "upper", 11 * PITCH - 0.8),
-    ("tapr", "a", "upper", 18 * PITCH - 0.8), ("fr", "a", "upper", 19 * PITCH - 0.8),
+    ("tapr", "a", "upper", CENTER + 9 * RESISTOR_PITCH), ("fr", "a", "upper", 19 * PITCH - 0.8),
     ("tap", "upper", "x", CENTER - 2 * RESISTOR_PITCH), ("c6", "upper", "w", CENTER - 7 * RESISTOR_PITCH),
     ("tapr", "upper", "x", CENTER + 9 * RESISTOR_PITCH), ("c6r", "upper", "w", CENTER + 10 * RESISTOR_PITCH),
     ("gnd", "a", "w", -5.0), ("gnd", "z", "a", -6.5),
@@ -304,7 +318,7 @@ for (channel, net), xs in taps.items():
 
 # pins
 PINS = [("in", "a"), ("t", "w"), ("ref", "w"), ("lt", "x"), ("f", "upper"), ("fb", "z"), ("fr", "upper"),
-        ("fbr", "z"), ("vcc", "x"), ("gnd", "a"), ("ih", "z"), ("ib", "z"), ("vcas", "upper")]
+        ("fbr", "z"), ("vcc", "x"), ("gnd", "a"), ("ih", "z"), ("vcas", "upper")]
 for net, channel in PINS:
     label(M2, min(taps[(channel, net)]), track_y(channel, net), net)
 

@@ -1,7 +1,8 @@
 """Write ngspice control blocks that watch every npn13G2 and sg13_lv device of the IP.
 
 The stress and ramp benches include them after their analyses: the largest Vce, forward Vbc and
-sg13_lv terminal voltage over the last plot, and each npn's collector current at the operating point.
+sg13_lv terminal voltage over the last plot, each npn's collector current at the operating point, and
+the largest current of each kit resistor over its process limit.
 """
 
 import argparse
@@ -12,6 +13,15 @@ from pathlib import Path
 
 NPN = {"npn13g2": ("c", "b", "e")}
 LV = {"sg13_lv_nmos", "sg13_lv_pmos"}
+RESISTORS = {"rppd", "rsil"}
+
+# Current limits of the SG13G2 process specification: rppd 1.2 mA per um of width (11 years at
+# 105 C), rsil 0.3 mA a contact. An rsil head holds as many 0.16 um contacts at 0.18 um spacing,
+# 0.07 um inside the poly, as the kit's PCell places across its width.
+RPPD_AMPS_PER_UM = 1.2e-3
+RSIL_AMPS_PER_CONTACT = 0.3e-3
+CONTACT, CONTACT_SPACE, CONTACT_INSIDE = 0.16, 0.18, 0.07
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
 def logical_lines(text):
@@ -43,20 +53,43 @@ def subcircuits(paths):
                 current = None
             elif current is not None and head.startswith("x"):
                 plain = [word for word in words[1:] if "=" not in word]
-                current[1].append((words[0], plain[:-1], plain[-1].lower()))
+                settings = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+                current[1].append((words[0], plain[:-1], plain[-1].lower(), settings))
     return found
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?", text.strip().lower())
+    if not match:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def resistor_limit(cell, settings, path):
+    """The largest current that the process allows in one kit resistor, in amperes."""
+    if spice_number(settings.get("m", "1")) != 1:
+        raise ValueError(f"{path}: a resistor with m is not supported")
+    if "w" not in settings:
+        raise ValueError(f"{path}: no width")
+    width_um = spice_number(settings["w"]) * 1e6
+    if cell == "rppd":
+        return RPPD_AMPS_PER_UM * width_um
+    contacts = int((width_um - 2 * CONTACT_INSIDE + CONTACT_SPACE) / (CONTACT + CONTACT_SPACE) + 1e-9)
+    return RSIL_AMPS_PER_CONTACT * max(contacts, 1)
 
 
 def flatten(cells, cell, prefix, nets):
     """Yield (kind, path, {terminal: node}) for every watched device below cell."""
     ports, instances = cells[cell]
-    for name, nodes, child in instances:
+    for name, nodes, child, settings in instances:
         mapped = [node if node == "0" else nets.get(node, f"{prefix}.{node}") for node in nodes]
         path = f"{prefix}.{name}"
         if child in NPN:
             yield "npn", path, dict(zip(("c", "b", "e"), mapped))
         elif child in LV:
             yield "lv", path, dict(zip(("d", "g", "s", "b"), mapped))
+        elif child in RESISTORS:
+            yield "res", path, {"a": mapped[0], "b": mapped[1], "limit": resistor_limit(child, settings, path)}
         elif child in cells:
             child_ports = cells[child][0]
             if len(child_ports) != len(mapped):
@@ -83,7 +116,7 @@ def control_blocks(devices):
                        f"if probe > vbc_max_v", "let vbc_max_v = probe", f"echo vbc_worst: {path}", "end"]
             currents.append(f"let ic_{label(path)} = @q.{path}.qnpn13g2[ic]")
             currents.append(f"print ic_{label(path)}")
-        else:
+        elif kind == "lv":
             terminals = list(nodes.values())
             for first in range(4):
                 for second in range(first + 1, 4):
@@ -94,6 +127,21 @@ def control_blocks(devices):
     stress += ["print vce_max_v vbc_max_v lv_max_v", ".endc"]
     currents.append(".endc")
     return "\n".join(stress) + "\n", "\n".join(currents) + "\n"
+
+
+def resistor_block(devices):
+    """Largest current over its limit of every resistor, over the last plot; r_dc is the device's own."""
+    lines = [".control", "let res_ratio_max = -1"]
+    for kind, path, nodes in devices:
+        if kind != "res" or nodes["a"] == nodes["b"]:
+            continue
+        lines += [f"let probe = vecmax(abs({voltage(nodes['a'])} - {voltage(nodes['b'])}))"
+                  f" / @n.{path.lower()}.nr1[r_dc] / {nodes['limit']:.6g}",
+                  "if probe > res_ratio_max", "let res_ratio_max = probe", f"echo res_worst: {path}", "end"]
+    if len(lines) == 2:
+        raise ValueError("no kit resistor found")
+    lines += ["print res_ratio_max", ".endc"]
+    return "\n".join(lines) + "\n"
 
 
 def generated_note(generator, inputs):
@@ -132,9 +180,11 @@ def main(argv=None):
     dut_arguments(parser)
     parser.add_argument("--stress", required=True, help="output: extremes over the last plot")
     parser.add_argument("--currents", required=True, help="output: collector currents at the operating point")
+    parser.add_argument("--resistors", help="output: largest resistor current over its limit, over the last plot")
     args = parser.parse_args(argv)
     try:
         devices = dut_devices(args)
+        resistors = resistor_block(devices) if args.resistors else None
     except ValueError as error:
         print(f"probes: error: {error}", file=sys.stderr)
         return 1
@@ -142,6 +192,8 @@ def main(argv=None):
     note = generated_note("tools/probes.py", args.cells)
     Path(args.stress).write_text(note + stress)
     Path(args.currents).write_text(note + currents)
+    if resistors is not None:
+        Path(args.resistors).write_text(note + resistors)
     return 0
 
 if __name__ == "__main__":

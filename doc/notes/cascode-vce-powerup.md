@@ -60,3 +60,12 @@ pair's current are small, and the pair's collector sits within about 0.1 V of VC
 close to VCC itself. Holding it under 1.5 V for every ramp would need the pair's collector fed or
 clamped differently, a change to the drawn input stage and to the tap window that R3 fixed. The
 row is marked out of reach with these attempts and stays on the pending list with its best figure.
+
+The tap's own path was then tried, as the design review suggested. A resistor of 1.9 kohm from
+the tap to ground, in place of the NMOS sink, conducts as soon as VCC rises, so the pair's
+collector is held down while the stage still has no headroom. With it the pair stays at 1.42 V
+at ff_cold, and the worst device became the bias block's I_H copy (1.53 V), whose collector
+follows the PMOS diode's gate line up the ramp before I_H flows. A 0.5 pF capacitor from that
+collector to ground holds it back, as on the delta-Vbe stage. The ramp testbench now reads
+1.424 V at ff_cold and 1.373 V at ff_hot with the input stage extracted, and the row is met
+(doc/attempts/collector-emitter-ramp-5.md).
