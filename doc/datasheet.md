@@ -126,6 +126,17 @@ Every binding row of the specification is met at every corner. One project row i
 
 Power at the other corners, from the same system testbench: 71.6 mW at ss_cold, 86.5 mW at ss_hot, 113.5 mW at ff_cold and 136.1 mW at ff_hot. The specification states power at the typical corner only.
 
+## Input range
+
+This release takes at most 0.5 mApp of photocurrent (PRBS, average half of that). Every row above holds at 100 µApp, and the stress testbench holds every npn13G2 to 1.5 V from collector to emitter with 0.5 mApp at 2.625 V. Above that the chain breaks its device limits and closes its eye, because it has no gain control yet. With 1 mApp of PRBS7 at ff_hot and 2.625 V, the buffer's input device xbuf.xq2a reaches 1.523 V at code 000000 and the feedback follower Q6 1.484 V at mid code. On the extracted core at tt, 1 mApp gives 170 mV of differential swing where a linear chain would give 440 mV, 12 ps of crossing spread and a 76 % eye, and 2 mApp gives 195 mV, 19 ps and 60 %. These figures come from runs of the stress and system testbenches at 1 and 2 mApp on a copy of commit fed37cb, outside CI.
+
+| Quantity | Limit |
+|---|---|
+| Photocurrent | 0 to 0.5 mApp, 0.25 mA average |
+| VCC | 2.375 to 2.625 V |
+| VDD_LOGIC | 1.08 to 1.32 V |
+| Temperature | −10 to 100 °C |
+
 ## Curves
 
 Transimpedance of OUTP − OUTN against frequency (ac testbench, thermal nodes held in the sweep):
