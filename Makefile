@@ -20,7 +20,7 @@ export KLAYOUT_PATH
 export OPENBLAS_NUM_THREADS = 1
 export OMP_NUM_THREADS = 1
 
-.PHONY: all rtl generated layout picture test signoff check crossed logic model-records flow datasheet clean
+.PHONY: all rtl generated layout picture test signoff check crossed logic model-records flow datasheet dc-levels clean
 
 all: rtl generated layout
 
@@ -112,6 +112,10 @@ flow:
 # Datasheet pictures and table of rows from the last `signoff run signoff/tia.toml`, outside CI; needs matplotlib.
 datasheet:
 	$(PYTHON) tools/datasheet.py build/signoff/tia/spec --config signoff/tia.toml --figures doc --table doc/rows.md --datasheet doc/datasheet.md
+
+# DC level table of doc/dc_levels.rst from the last `signoff run signoff/tia.toml`, outside CI.
+dc-levels:
+	$(PYTHON) tools/dc_levels.py build/signoff/tia/spec --document doc/dc_levels.rst
 
 clean:
 	rm -rf build

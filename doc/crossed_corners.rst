@@ -62,7 +62,10 @@ Results
 The table holds the rows of the testbenches that were run (startup, itia_block,
 converter_block, buffer_block, dac_sweep, comparator with its 20 mismatch samples, stab and ac),
 from ``make -j3 crossed`` at commit 4f49eba, with the input stage and the converter extracted and
-the other blocks on their schematics. Stretch rows are marked (s).
+the other blocks on their schematics. That commit predates the full-scale replica, the
+redrawn input stage with its tap resistors, the DAC's delta-Vbe feed, the power-up capacitors and
+the changes against self-heating, and the table has not been rerun since, so it describes the
+circuit of 4f49eba, not today's. Stretch rows are marked (s).
 
 .. list-table::
    :header-rows: 1

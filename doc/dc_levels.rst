@@ -9,6 +9,8 @@ largest Vce, forward Vbc and sg13_lv terminal voltage also include the 0.5 mApp 
 that follow the operating point, at codes 100000, 000000 and 111111. Voltages are in volts to
 ground unless the row says otherwise.
 
+.. dc-levels: written by make dc-levels
+
 .. list-table::
    :header-rows: 1
    :widths: 34 13 13 13 13 13
@@ -115,6 +117,8 @@ ground unless the row says otherwise.
      - 1.182
      - 1.313
      - 1.300
+
+.. end of dc-levels
 
 The largest Vce at 2.625 V comes at code 000000 at every corner. It sits on the converter's signal
 units at ss_cold, tt and ff_cold, and on the buffer's lower pair (xbuf.xq2a) at ss_hot and ff_hot,

@@ -222,3 +222,86 @@ their runs, and the first one changes the trim sequence of the plan.
      - low
      - R_in is fitted by least squares against the simulated current transfer over 1 to 40 GHz.
      - ``model_bandwidth`` at every corner.
+
+Review of the finished specification
+------------------------------------
+
+With every binding row met on the extracted core, the IP was read again as netlists, testbenches
+and waveforms, with short simulations on a copy, and CI was repeated on a clean clone on a slower
+8-core machine. The fixes below were then made, each with the row or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R25
+     - Self-heating gave the chain a low-frequency shelf, its DC slope 0.76 to 2.52 dB above the
+       1 GHz transimpedance, and a slow tail: a 100 uA step crept 32 % over 58 ns at ff_cold and
+       left a third of itself 100 ps after the light went off. The peaking row read the AC sweep
+       with the thermal nodes held, the flatness row judged only a sag, and the droop row clipped
+       a rise.
+     - high
+     - The thermal gain is cut at its source in the converter and the buffer (see the notes on
+       their self-heating).
+     - ``peaking`` (the larger of the held AC peak and the self-heated DC slope),
+       ``lowfreq_flatness`` (two-sided, 0.5 dB), ``lowfreq_droop`` (a magnitude), ``step_creep``
+       and ``step_residue`` (5 % of the step) at every corner.
+   * - R26
+     - The real-number model's PRBS7 eye was 12 to 14 points more open than the transistors',
+       because its fit of magnitude alone lost the chain's first post-cursor (-13.7 % at tt).
+     - high
+     - The model is fitted to the chain's single-bit pulse and its AC shape, with a thermal pole
+       and zero from the self-heated DC slope.
+     - ``model_cursors`` (pre-cursor, main cursor and two post-cursors within 3 % of the
+       transistors' main cursor) at every corner; ``model_eye`` printed beside ``eye_opening``;
+       ``make model-records``.
+   * - R27
+     - CI took 204 CPU-minutes on a clean clone on a slower machine, so a 2-core machine of that
+       speed would need about 100 minutes before any mode is added.
+     - high
+     - The largest testbenches are cut where their time went (see the note on CI cost), without
+       dropping a row, corner, sample or fault; the stress rows share their supply conditions.
+     - The README's CI table, with the processor named.
+   * - R28
+     - Above 0.5 mApp the chain breaks Vce (1.523 V at 1 mApp, ff_hot) and closes its eye (60 %
+       at 2 mApp, tt), and no maximum input was stated.
+     - medium
+     - The datasheet states 0.5 mApp as this release's maximum input, with these figures as the
+       reason, until gain control carries the range further.
+     - The datasheet's input range; the modes' overload and stress rows later.
+   * - R29
+     - The eye at tt and the fast corners closed from overshoot (82.5 % at tt), and the group
+       delay varied by up to +-8.2 ps to 15 GHz.
+     - medium
+     - The response is damped at the fast corners without giving up the slow corners' bandwidth.
+     - ``group_delay`` (+-5 ps from 0.1 to 15 GHz) and ``eye_opening_margin`` (85 %) at every
+       corner.
+   * - R30
+     - The power-up row was marked out of reach after attempts outside the stage that failed it
+       (the common-emitter pair at 1.58 V while VCC passed 1.7 V with IREF late).
+     - medium
+     - A resistor from the tap to ground in place of the tap sink, which conducts as VCC rises,
+       and 0.5 pF on the bias block's I_H copy. The tap window gained at both ends.
+     - ``collector_emitter_ramp``, met at ff_cold and ff_hot (doc/attempts/).
+   * - R31
+     - No row checked current density. The input stage's RL1 bars carried 1.57 times the rppd
+       limit at ff_hot, the buffer's rsil resistors up to 1.95 times their contacts' limit, and
+       the drawn blocks' supply, ground and tail tracks several times the metal limits.
+     - low
+     - RL1 and its replica widened to 2 um. The buffer's resistors and the drawn wires are listed
+       in doc/notes/resistor-and-wire-current.md, with what is still open in signoff/pending.
+     - ``resistor_current`` (stress testbench, 2.625 V, ff_hot); the note's hand check of the
+       drawn wires.
+   * - R32
+     - Documents misled: the datasheet's table had no delimiter row, a pending row called signoff
+       wrong, the crossed-corner record predated several changes without saying so, and two
+       documents named different runs for the same levels.
+     - low
+     - The table is written between markers by ``make datasheet``; the pending row was dropped;
+       the crossed corners and the DC levels name the commit and run they came from.
+     - Reading the documents.
