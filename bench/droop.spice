@@ -1,4 +1,4 @@
-* droop: transimpedance at 10 MHz against 1 GHz in transient, 40 uApp photocurrent sines
+* droop: transimpedance at 10 MHz against 1 GHz in transient, 40 uApp photocurrent sines, either sign
 .include bench/fixture.spice
 .include bench/dut.spice
 .include cells/tia.spice
@@ -21,9 +21,6 @@ meas tran swing_hf pp diff from=8n to=10n
 let zt_lf_dbohm = db(tran1.swing_lf / 40u)
 let zt_hf_dbohm = db(swing_hf / 40u)
 let lf_rel_db = zt_lf_dbohm - zt_hf_dbohm
-let droop_db = -lf_rel_db
-if droop_db < 0
-  let droop_db = 0
-end
+let droop_db = abs(lf_rel_db)
 print zt_lf_dbohm zt_hf_dbohm lf_rel_db droop_db
 .endc
