@@ -4,11 +4,13 @@
 .include cells/tia.spice
 
 * 100 uA from 1 ns to 52 ns, 12 ps edges
+* The edges are breakpoints, so the 500 ps ceiling only serves the thermal creep between them.
+* A 20 ps ceiling gives the same figures within 0.1 %.
 iph 0 pdj dc 0 pwl(0 0 1n 0 1.012n 100u 52n 100u 52.012n 0)
 
 .control
 save v(outp) v(outn)
-tran 10p 52.5n 0 200p
+tran 10p 52.5n 0 500p
 let diff = v(outp) - v(outn)
 
 meas tran dark_v avg diff from=0.5n to=1n

@@ -7,19 +7,26 @@ xrtp vcc outp gnd rsil w=4u l=28u   $ 50 ohm, 4 um wide for 6 mA
 xrtn vcc outn gnd rsil w=4u l=28u
 
 * cascodes
-* The shared base sits one resistor below VCC rather than on it. Tied straight to the supply,
-* the bases started the operating-point search 2.5 V above their emitters, and self-heating
-* turned that into a NaN that stopped the whole chain at the hot corners.
-xq3 outn cbase can gnd npn13G2 Nx=4   $ 1.9 mA per emitter at ff_hot like the pair, under the 9 mA knee
+* The shared base sits about 0.25 V below VCC, so that the pair below keeps less of the supply.
+* A pair device's power follows its signal current times its Vce, and with the kit's 4.9 ns
+* thermal time constant that power lifts the gain below about 30 MHz.
+xq3 outn cbase can gnd npn13G2 Nx=4   $ 1.9 mA per emitter at ff_hot, under the 9 mA knee
 xq4 outp cbase cbn gnd npn13G2 Nx=4
-xrcb vcc cbase gnd rsil w=1u l=7u   $ 50 ohm, 0.6 mV with both base currents
+xrcb vcc cbase gnd rppd w=1u l=3.48u   $ 1.1 k
+xmcb cbase ib gnd gnd sg13_hv_nmos w=5.12u l=0.45u ng=1 as=1.5p ad=1.5p ps=11u pd=11u   $ 2x ref, about 0.23 mA
 xccb cbase gnd cap_cmim w=20u l=20u   $ 600 fF, AC ground for the bases
 
-* input pair, two units a side
-xq1a can inp ea gnd npn13G2 Nx=2   $ 1.6 mA per emitter, keeps Kirk away at ff_hot
+* input pair, four units a side
+* Eight emitters a side at 0.8 mA each rather than four at 1.6 mA halve the thermal resistance
+* that each side's signal power works into.
+xq1a can inp ea gnd npn13G2 Nx=2
 xq1b can inp ea gnd npn13G2 Nx=2
+xq1c can inp ea gnd npn13G2 Nx=2
+xq1d can inp ea gnd npn13G2 Nx=2
 xq2a cbn inn eb gnd npn13G2 Nx=2
 xq2b cbn inn eb gnd npn13G2 Nx=2
+xq2c cbn inn eb gnd npn13G2 Nx=2
+xq2d cbn inn eb gnd npn13G2 Nx=2
 
 * emitter degeneration
 * The resistor sits between the emitters and carries no DC, so the tails keep
