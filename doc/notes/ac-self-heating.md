@@ -6,7 +6,7 @@ One npn13G2 (Nx=1, Vbe 0.88 V, 1.46 mA, 100 ohm load, tt, 27 C) shows the fault 
 
 In the first cut the AC analysis put 1.1 dB of that false loss into the converter pair and 0.35 dB into the buffer at tt. In a 10 MHz transient the same stages gained 1.0 and 0.6 dB instead. The level shift really did lose signal: its 1.5 kohm resistor worked into the shift sink (17.8 kohm at tt, 9.5 kohm at ss_hot) and the buffer's input (16 kohm and 6.4 kohm), so it passed 0.85 of the signal at tt and 0.72 at ss_hot below its 2 pF bypass. At tt the real self-heating gain and the shift's loss cancelled, which is why the transient looked flat there, while at ss_hot the shift's 2.9 dB won.
 
-The level shift now passes DC (see the note on the converter level shift). The ac testbench holds every npn13G2 thermal node with a 1 F capacitor in its AC sweep, which freezes the device temperatures at the operating point without touching the operating point. The capacitors are generated from the cells by tools/thermal_hold.py. The testbench also takes the DC slope with the devices free to heat, and the flatness row judges the lower of the two. The droop testbench checks the same in transient at ss_hot, without any hold.
+The level shift now passes DC (see the note on the converter level shift). The ac testbench holds every npn13G2 thermal node with a 1 F capacitor in its AC sweep, which freezes the device temperatures at the operating point without touching the operating point. The capacitors are generated from the cells by tools/thermal_hold.py. The testbench also takes the DC slope with the devices free to heat. The flatness row judges the largest deviation of either sign from the 1 GHz value, from the held sweep and the DC slope, and the peaking row takes the DC slope too, so a self-heating shelf counts as peaking. The droop testbench checks the same in transient at ss_hot, without any hold, and the step testbench checks the creep and the tail at every corner (see the note on the self-heating tail).
 
 | Corner | Lowest point from 1 MHz to 1 GHz, held (dB) | DC slope against 1 GHz (dB) |
 |---|---|---|
