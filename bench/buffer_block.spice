@@ -25,6 +25,10 @@ rln vcc outn 50
 clp outp 0 100f
 cln outn 0 100f
 
+* The direct Newton attempt at tt ended on a false operating point with the tail gates at
+* -2e15 V once the cascode base hung on a sink; gmin stepping finds the right one.
+.option noopiter
+
 .control
 op
 let out_cm_v = v(vcc) - (v(outp) + v(outn))/2
