@@ -32,11 +32,13 @@ print in_v t_v headroom_v tap_drop_v q6_collector_v converter_emitter_v converte
 tran 1p 6.5n 0 5p
 .endc
 .include generated/probes_stress.spice
+.include generated/probes_resistors.spice
 
 .control
 let vce_mid_v = vce_max_v
 let vbc_mid_v = vbc_max_v
 let lv_mid_v = lv_max_v
+let res_mid = res_ratio_max
 let conv_vce_mid_v = vecmax(v(xdut.cp) - v(xdut.xconv.tail))
 if vecmax(v(xdut.cn) - v(xdut.xconv.tail)) > conv_vce_mid_v
   let conv_vce_mid_v = vecmax(v(xdut.cn) - v(xdut.xconv.tail))
@@ -49,11 +51,13 @@ alter vcode5 dc = 0
 tran 1p 6.5n 0 5p
 .endc
 .include generated/probes_stress.spice
+.include generated/probes_resistors.spice
 
 .control
 let vce_low_v = vce_max_v
 let vbc_low_v = vbc_max_v
 let lv_low_v = lv_max_v
+let res_low = res_ratio_max
 let conv_vce_low_v = vecmax(v(xdut.cp) - v(xdut.xconv.tail))
 if vecmax(v(xdut.cn) - v(xdut.xconv.tail)) > conv_vce_low_v
   let conv_vce_low_v = vecmax(v(xdut.cn) - v(xdut.xconv.tail))
@@ -71,12 +75,14 @@ alter vcode5 dc = op1.code_high
 tran 1p 6.5n 0 5p
 .endc
 .include generated/probes_stress.spice
+.include generated/probes_resistors.spice
 
 * worst over the three codes, and the converter pair's own extremes at each
 .control
 let vce_high_v = vce_max_v
 let vbc_high_v = vbc_max_v
 let lv_high_v = lv_max_v
+let res_high = res_ratio_max
 let conv_vce_high_v = vecmax(v(xdut.cp) - v(xdut.xconv.tail))
 if vecmax(v(xdut.cn) - v(xdut.xconv.tail)) > conv_vce_high_v
   let conv_vce_high_v = vecmax(v(xdut.cn) - v(xdut.xconv.tail))
@@ -95,6 +101,9 @@ let lv_mid_v = tran1.lv_mid_v
 let vce_low_v = tran2.vce_low_v
 let vbc_low_v = tran2.vbc_low_v
 let lv_low_v = tran2.lv_low_v
+let res_mid = tran1.res_mid
+let res_low = tran2.res_low
+let res_ratio_max = max(res_mid, max(res_low, res_high))
 let vce_max_v = vce_mid_v
 let vbc_max_v = vbc_mid_v
 let lv_max_v = lv_mid_v
@@ -118,5 +127,5 @@ if lv_high_v > lv_max_v
 end
 print vce_mid_v vce_low_v vce_high_v vbc_mid_v vbc_low_v vbc_high_v lv_mid_v lv_low_v lv_high_v
 print conv_vce_mid_v conv_vce_low_v conv_vce_high_v conv_vbc_mid_v conv_vbc_low_v conv_vbc_high_v
-print vce_max_v vbc_max_v lv_max_v
+print vce_max_v vbc_max_v lv_max_v res_ratio_max
 .endc
