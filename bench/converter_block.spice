@@ -45,22 +45,45 @@ let outn_v = v(outn)
 let padp_v = v(padp)
 let padn_v = v(padn)
 let tail_vds_v = v(xconv.tail)
+let cbase_v = v(xconv.cbase)
+print cbase_v
 print t_v ref_v cp_v cn_v outp_v outn_v padp_v padn_v tail_vds_v
 
 * stress over a 150 mVpp swing of T
 dc vsig -0.075 0.075 0.005
-let vce_a = v(cp) - v(xconv.tail)
-let vce_b = v(cn) - v(xconv.tail)
-let vbc_a = v(t) - v(cp)
-let vbc_b = v(xconv.reff) - v(cn)
-let conv_vce_max_v = vecmax(vce_a)
-if vecmax(vce_b) > conv_vce_max_v
-  let conv_vce_max_v = vecmax(vce_b)
+let vce_a = v(xconv.ca) - v(xconv.tail)
+let vce_b = v(xconv.cb) - v(xconv.tail)
+let vce_c = v(cp) - v(xconv.ca)
+let vce_d = v(cn) - v(xconv.cb)
+let vbc_a = v(t) - v(xconv.ca)
+let vbc_b = v(xconv.reff) - v(xconv.cb)
+let vbc_c = v(xconv.cbase) - v(cp)
+let vbc_d = v(xconv.cbase) - v(cn)
+let pair_vce_max_v = vecmax(vce_a)
+if vecmax(vce_b) > pair_vce_max_v
+  let pair_vce_max_v = vecmax(vce_b)
 end
-let conv_vbc_max_v = vecmax(vbc_a)
-if vecmax(vbc_b) > conv_vbc_max_v
-  let conv_vbc_max_v = vecmax(vbc_b)
+let cascode_vce_max_v = vecmax(vce_c)
+if vecmax(vce_d) > cascode_vce_max_v
+  let cascode_vce_max_v = vecmax(vce_d)
 end
+let pair_vbc_max_v = vecmax(vbc_a)
+if vecmax(vbc_b) > pair_vbc_max_v
+  let pair_vbc_max_v = vecmax(vbc_b)
+end
+let cascode_vbc_max_v = vecmax(vbc_c)
+if vecmax(vbc_d) > cascode_vbc_max_v
+  let cascode_vbc_max_v = vecmax(vbc_d)
+end
+let conv_vce_max_v = pair_vce_max_v
+if cascode_vce_max_v > conv_vce_max_v
+  let conv_vce_max_v = cascode_vce_max_v
+end
+let conv_vbc_max_v = pair_vbc_max_v
+if cascode_vbc_max_v > conv_vbc_max_v
+  let conv_vbc_max_v = cascode_vbc_max_v
+end
+print pair_vce_max_v cascode_vce_max_v pair_vbc_max_v cascode_vbc_max_v
 print conv_vce_max_v conv_vbc_max_v
 
 ac dec 50 1e7 200e9

@@ -17,10 +17,15 @@ let tap_drop_v = v(xdut.t) - v(xdut.xitia.tap)
 let q6_collector_v = v(xdut.xitia.c6)
 let converter_emitter_v = v(xdut.xconv.tail)
 let converter_collector_v = v(xdut.cp)
+let converter_pair_collector_v = v(xdut.xconv.ca)
+let converter_cascode_base_v = v(xdut.xconv.cbase)
+let converter_pair_vbc_v = v(xdut.t) - v(xdut.xconv.ca)
+let converter_cascode_vbc_v = v(xdut.xconv.cbase) - v(xdut.cp)
 let buffer_base_v = v(xdut.mp)
 let buffer_collector_v = v(xdut.xbuf.can)
 let output_v = v(outp)
 let supply_ma = -i(vcc) * 1e3
 print supply_v in_v t_v headroom_v tap_drop_v q6_collector_v converter_emitter_v converter_collector_v
+print converter_pair_collector_v converter_cascode_base_v converter_pair_vbc_v converter_cascode_vbc_v
 print buffer_base_v buffer_collector_v output_v supply_ma
 .endc

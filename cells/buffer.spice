@@ -3,8 +3,10 @@
 .subckt buffer inp inn outp outn vcc gnd ib
 
 * back terminations
-xrtp vcc outp gnd rsil w=4u l=28u   $ 50 ohm, 4 um wide for 6 mA
-xrtn vcc outn gnd rsil w=4u l=28u
+* The terminations and the emitter resistor carry the whole tail of a side when the output
+* switches fully, about 6.5 mA at ff_hot, against 0.3 mA a contact of rsil.
+xrtp vcc outp gnd rsil w=10u l=71.7u   $ 50 ohm, 29 contacts a head
+xrtn vcc outn gnd rsil w=10u l=71.7u
 
 * cascodes
 * The shared base sits about 0.25 V below VCC, so that the pair below keeps less of the supply.
@@ -31,7 +33,7 @@ xq2d cbn inn eb gnd npn13G2 Nx=2
 * emitter degeneration
 * The resistor sits between the emitters and carries no DC, so the tails keep
 * their Vds at ss_cold. The tails' drain capacitance adds a zero near the pad pole.
-xre ea eb gnd rsil w=4u l=26u   $ 47 ohm, sets the gain near 0.7
+xre ea eb gnd rsil w=8u l=53.1u   $ 47 ohm, sets the gain near 0.7, 23 contacts a head
 
 * split tails
 xmta ea ib gnd gnd sg13_hv_nmos w=192u l=0.45u ng=16 as=47p ad=46p ps=41u pd=8u   $ 62x ref, Vds 0.35 V at ss_cold

@@ -18,18 +18,50 @@ xrcm vcc top gnd rppd w=20u l=2.65u   $ 38 ohm shared, rppd for its flat tempera
 xrlp top cp gnd rppd w=10u l=1.56u   $ 46 ohm, gain against the collector pole
 xrln top cn gnd rppd w=10u l=1.56u
 
-* pair, T side leads to cp
-* Four one-emitter units a side, each its own instance for matching and for the kit's drawable cell.
-* No external degeneration. The units' own emitter resistance with re sets the gain near 2.2 on
-* the 46 ohm load.
-xq1a cp t tail gnd npn13G2 Nx=1   $ 0.63 mA per unit at tt, well below the knee
-xq1b cp t tail gnd npn13G2 Nx=1
-xq1c cp t tail gnd npn13G2 Nx=1
-xq1d cp t tail gnd npn13G2 Nx=1
-xq2a cn reff tail gnd npn13G2 Nx=1
-xq2b cn reff tail gnd npn13G2 Nx=1
-xq2c cn reff tail gnd npn13G2 Nx=1
-xq2d cn reff tail gnd npn13G2 Nx=1
+* pair, T side leads to cp through its cascodes
+* Eight one-emitter units a side, each its own instance for matching and for the kit's drawable
+* cell. No external degeneration. Self-heating lifts a unit's gain below about 30 MHz by roughly
+* dVbe/dT times rth times Vce, so the pair keeps only about 0.55 V of Vce and the cascodes above
+* take the rest of the collector drop. Half the current density per unit doubles its re against
+* the same thermal term.
+xq1a ca t tail gnd npn13G2 Nx=1   $ 0.31 mA per unit at tt
+xq1b ca t tail gnd npn13G2 Nx=1
+xq1c ca t tail gnd npn13G2 Nx=1
+xq1d ca t tail gnd npn13G2 Nx=1
+xq1e ca t tail gnd npn13G2 Nx=1
+xq1f ca t tail gnd npn13G2 Nx=1
+xq1g ca t tail gnd npn13G2 Nx=1
+xq1h ca t tail gnd npn13G2 Nx=1
+xq2a cb reff tail gnd npn13G2 Nx=1
+xq2b cb reff tail gnd npn13G2 Nx=1
+xq2c cb reff tail gnd npn13G2 Nx=1
+xq2d cb reff tail gnd npn13G2 Nx=1
+xq2e cb reff tail gnd npn13G2 Nx=1
+xq2f cb reff tail gnd npn13G2 Nx=1
+xq2g cb reff tail gnd npn13G2 Nx=1
+xq2h cb reff tail gnd npn13G2 Nx=1
+
+* cascodes, four units a side
+xq3a cp cbase ca gnd npn13G2 Nx=1
+xq3b cp cbase ca gnd npn13G2 Nx=1
+xq3c cp cbase ca gnd npn13G2 Nx=1
+xq3d cp cbase ca gnd npn13G2 Nx=1
+xq4a cn cbase cb gnd npn13G2 Nx=1
+xq4b cn cbase cb gnd npn13G2 Nx=1
+xq4c cn cbase cb gnd npn13G2 Nx=1
+xq4d cn cbase cb gnd npn13G2 Nx=1
+
+* cascode base, a Vbe multiplier of about 1.7 standing on the tail
+* The base sits 1.7 Vbe above the pair's emitters, so the pair's Vce is about 0.7 Vbe and its
+* forward Vbc about 0.3 Vbe at every corner, and the base follows T's common mode. At ss_cold the
+* headroom is too small for the multiplier, which then starves and leaves the base about 0.08 V
+* below VCC, still inside the pair's Vbc budget. Its current (up to about 0.8 mA at ff_hot) comes
+* out of the pair's tail.
+xrcb vcc cbase gnd rppd w=1u l=1.6u   $ 0.6 k
+xqm cbase bm tail gnd npn13G2 Nx=1
+xrma cbase bm gnd rppd w=1u l=32u   $ 8.4 k
+xrmb bm tail gnd rppd w=1u l=46u   $ 11.9 k
+xccb cbase gnd cap_cmim w=20u l=20u   $ 600 fF, AC ground for the bases
 
 * tail, mirror of the headroom current less a fixed part
 * The fixed part taken from ih matches the DAC's mid-code share and the divider

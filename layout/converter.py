@@ -55,11 +55,15 @@ via_m5_tm1 = pcell("via_stack", b_layer="Metal5", t_layer="TopMetal1", vn_column
 # Horizontal Metal2 tracks in channels between the rows. Each track runs only as far as the
 # stubs that land on it, so outp and outn share a height at opposite ends of the block.
 PITCH = 5.8
-CENTER = 5.5 * PITCH
-LOAD_BOTTOM = 8.8
+ROW_LENGTH = 20
+LAST = (ROW_LENGTH - 1) * PITCH
+CENTER = LAST / 2
+CASCODE_Y = 12.0
+LOAD_BOTTOM = CASCODE_Y + 8.8
 SHIFT_TOP = LOAD_BOTTOM + 11.4 + 0.28
 TRACKS = {
-    "high": {"cp": 4.6, "cn": 7.0},
+    "mid": {"ca": 4.6, "cb": 6.0, "cbase": 7.4},
+    "high": {"cp": CASCODE_Y + 4.6, "cn": CASCODE_Y + 7.0},
     "x": {"top": LOAD_BOTTOM + 4.5, "vcc": LOAD_BOTTOM + 5.9},
     "y": {"outp": SHIFT_TOP + 1.7, "outn": SHIFT_TOP + 1.7},
     "low": {"t": -4.4, "reff": -6.8, "tail": -9.2, "ep": -10.6, "en": -11.8, "gnd": -13.2},
@@ -80,10 +84,10 @@ def tap(channel, net, x, level):
     return y
 
 
-# npn row: followers, dummies and the pair drawn ABBA ABBA
-# The followers are turned half a turn, so that their bases reach cp and cn above the row.
-ROW = ["qfp", "dummy", "a", "b", "b", "a", "a", "b", "b", "a", "dummy", "qfn"]
-PAIR = {"a": ("cp", "t"), "b": ("cn", "reff")}  # collector, base
+# npn row: followers, dummies and the pair drawn ABBA four times
+# The followers are turned half a turn, so that their bases reach cp and cn above both rows.
+ROW = ["qfp", "dummy"] + ["a", "b", "b", "a"] * 4 + ["dummy", "qfn"]
+PAIR = {"a": ("ca", "t"), "b": ("cb", "reff")}  # collector, base
 FOLLOWERS = {"qfp": ("cp", "ep"), "qfn": ("cn", "en")}  # base, emitter
 emitter_xs = []
 
@@ -98,7 +102,7 @@ for index, kind in enumerate(ROW):
     elif kind in PAIR:
         collector, base = PAIR[kind]
         place(npn.cell_index(), x, 0)
-        vline(M1, x - 0.5, 1.05, tap("high", collector, x - 0.5, 0), 0.4)
+        vline(M1, x - 0.5, 1.05, tap("mid", collector, x - 0.5, 0), 0.4)
         vline(M1, x - 0.5, tap("low", base, x - 0.5, 0), -1.05, 0.4)
         via(x + 0.5, 0, 1, 2)
         vline(M3, x + 0.5, tap("low", "tail", x + 0.5, 2), 0, 0.4)
@@ -113,6 +117,63 @@ for index, kind in enumerate(ROW):
         vline(M1, x + 0.5, -1.6, -1.05, 0.4)
         via(x + 0.5, -1.6, 0, 3)
         vline(M4, x + 0.5, -1.6, tap("x", "top", x + 0.5, 3), 0.6)
+
+
+# cascode row above the pair, ABBA twice between dummies, then the multiplier of the cascode base
+# The row sits half a pitch off the pair's, so that its dummies reach the ground track between
+# the pair's cells.
+CASCODE_ROW = ["dummy", "c", "d", "d", "c", "c", "d", "d", "c", "dummy", "qm"]
+CASCODES = {"c": ("cp", "ca"), "d": ("cn", "cb")}  # collector, emitter
+cascode_left = CENTER - 4.5 * PITCH + PITCH / 2
+for index, kind in enumerate(CASCODE_ROW):
+    x, y = cascode_left + index * PITCH, CASCODE_Y
+    if kind == "dummy":
+        place(npn.cell_index(), x, y)
+        box(M1, x + 0.56, y - 1.2, x + 0.96, y + 1.2)
+        via(x + 0.76, y, 0, 1)
+        vline(M1, x - 0.5, tap("low", "gnd", x - 0.5, 0), y - 1.05, 0.4)
+    elif kind in CASCODES:
+        collector, emitter = CASCODES[kind]
+        place(npn.cell_index(), x, y)
+        vline(M1, x - 0.5, y + 1.05, tap("high", collector, x - 0.5, 0), 0.4)
+        vline(M1, x - 0.5, tap("mid", "cbase", x - 0.5, 0), y - 1.05, 0.4)
+        via(x + 0.5, y, 1, 2)
+        vline(M3, x + 0.5, tap("mid", emitter, x + 0.5, 2), y, 0.4)
+    else:
+        # turned like the followers: base up, collector down to cbase, emitter down to the tail
+        place(npn.cell_index(), x, y, 2)
+        vline(M1, x + 0.5, tap("mid", "cbase", x + 0.5, 0), y - 1.05, 0.4)
+        via(x - 0.5, y, 1, 2)
+        vline(M3, x - 0.5, tap("low", "tail", x - 0.5, 2), y, 0.4)
+        emitter_xs.append(x - 0.5)
+        multiplier_x = x
+        vline(M1, x - 0.5, y + 1.05, y + 2.0, 0.4)
+
+# multiplier resistors, lying right of the cascode row: rmb from bm to the tail, rma from bm to
+# cbase, and rcb from cbase up to vcc
+def lying(x, y, width, length):
+    """An rppd along x from x, centred on y; returns its two head positions."""
+    place(pcell("rppd", w=f"{width:g}u", l=f"{length:g}u"), x, y + width / 2, 3)
+    return (x - 0.28, y), (x + length + 0.28, y)
+
+
+RES_LEFT = multiplier_x + 6.0
+(rmb_left, rmb_right) = lying(RES_LEFT, CASCODE_Y, 1.0, 46.0)
+(rma_left, rma_right) = lying(RES_LEFT, CASCODE_Y + 2.6, 1.0, 32.0)
+for head in (rmb_left, rmb_right, rma_left, rma_right):
+    via(head[0], head[1], 0, 0)
+vline(M1, rmb_left[0], rmb_left[1], rma_left[1], 0.4)
+hline(M1, multiplier_x - 0.7, rma_left[0] + 0.2, CASCODE_Y + 1.8, 0.4)
+via(rmb_right[0], rmb_right[1], 0, 2)
+vline(M3, rmb_right[0], tap("low", "tail", rmb_right[0], 2), rmb_right[1], 0.4)
+via(rma_right[0], rma_right[1], 0, 2)
+vline(M3, rma_right[0], tap("mid", "cbase", rma_right[0], 2), rma_right[1], 0.4)
+rcb_x, rcb_bottom = rma_right[0] + 3.0, CASCODE_Y + 2.0
+place(pcell("rppd", w="1u", l="1.6u"), rcb_x - 0.5, rcb_bottom)
+hline(M1, rma_right[0], rcb_x + 0.2, rma_right[1], 0.4)
+vline(M1, rcb_x, rcb_bottom - 0.28, rma_right[1], 0.4)
+via(rcb_x, rcb_bottom - 0.28, 0, 0)
+via(rcb_x, rcb_bottom + 1.6 + 0.28, 0, 3)
 
 
 def terminal(x, y, width):
@@ -141,12 +202,14 @@ for index, kind in enumerate(LOAD_ROW):
         vline(M4, x, tap("high", bottom_net, x, 3), bottom_terminal, 0.6)
     vline(M1, x + 1.0, top_terminal, tap("x", top_net, x + 1.0, 0), 0.6)
 
+vline(M4, rcb_x, rcb_bottom + 1.6 + 0.28, tap("x", "vcc", rcb_x, 3), 0.6)
+
 # level shift dividers, outside the follower ends
 # Each upper leg goes down to its collector track, each lower leg down past the npn row to its
 # follower's emitter track.
 SHIFT = [  # x, length, bottom net and channel, top net
     (-8.0, 11.4, ("cp", "high"), "outp"), (-5.0, 3.5, ("ep", "low"), "outp"),
-    (11 * PITCH + 8.0, 11.4, ("cn", "high"), "outn"), (11 * PITCH + 5.0, 3.5, ("en", "low"), "outn"),
+    (LAST + 8.0, 11.4, ("cn", "high"), "outn"), (LAST + 5.0, 3.5, ("en", "low"), "outn"),
 ]
 for x, length, (bottom_net, channel), top_net in SHIFT:
     place(pcell("rppd", w="2u", l=f"{length:g}u"), x - 1.0, LOAD_BOTTOM)
@@ -165,7 +228,7 @@ vline(M1, rf_x, tap("z", "ref", rf_x, 0), rf_bottom - 0.28, 0.6)
 # Drains on nets of channel low go up on Metal4; the others, gates and sources go down.
 MOS = [  # x, width, fingers, drain, gate
     (1.0, 32, 4, "ep", "ib"), (7.0, 5, 1, "ih", "ih"), (10.0, 1.12, 1, "ih", "ib"), (13.0, 4, 1, "ib", "ib"),
-    (CENTER - 8.88, 405, 20, "tail", "ih"), (11 * PITCH - 3.0, 32, 4, "en", "ib"),
+    (CENTER - 8.88, 405, 20, "tail", "ih"), (LAST - 3.0, 32, 4, "en", "ib"),
 ]
 for x, width, fingers, drain, gate in MOS:
     height = width / fingers
@@ -257,17 +320,24 @@ for x in (18.0, 44.0, 56.0):
     feed(filter_left, filter_top - FILTER_SIDE - FILTER_PITCH, FILTER_SIDE + FILTER_PITCH, "z", "gnd", x)
 
 # bias capacitors right of the MOS row
-for left, net in [(70.0, "ih"), (82.0, "ib")]:
+for left, net in [(CENTER + 15.0, "ih"), (CENTER + 27.0, "ib")]:
     bottom = MOS_TOP - 12.0
     plate = capacitor(left, bottom, 10.0)
     strap(plate, "z", net, plate.left + 0.82)
     feed(left, bottom, 10.0, "z", "gnd", left + 7.0)
 
+# cascode base capacitor, right of the multiplier resistors
+CBASE_SIDE = 20.0
+cbase_left = rmb_right[0] + 4.0
+plate = capacitor(cbase_left, TRACKS["mid"]["cbase"] + 2.6, CBASE_SIDE)
+strap(plate, "mid", "cbase", plate.left + 0.82)
+feed(cbase_left, TRACKS["mid"]["cbase"] + 2.6, CBASE_SIDE, "low", "gnd", cbase_left + 12.0)
+
 # ground between channels low and z, beside the tail's sink
-vline(M4, 11 * PITCH + 2.5, tap("z", "gnd", 11 * PITCH + 2.5, 3), tap("low", "gnd", 11 * PITCH + 2.5, 3), 0.6)
+vline(M4, LAST + 2.5, tap("z", "gnd", LAST + 2.5, 3), tap("low", "gnd", LAST + 2.5, 3), 0.6)
 
 # substrate taps under the ground tracks
-for channel, x in [("low", 3.0), ("low", 9 * PITCH + 3.0), ("z", -2.0), ("z", 2 * CENTER)]:
+for channel, x in [("low", 3.0), ("low", LAST - 2 * PITCH + 3.0), ("z", -2.0), ("z", 2 * CENTER)]:
     y = TRACKS[channel]["gnd"]
     place(pcell("ptap1", w="1u", l="1u"), x - 0.5, y - 0.5)
     via(x, y, 0, 1)
