@@ -40,3 +40,19 @@ blocks extracted gives 23.55 GHz at tt and 18.26 GHz at ss_hot (52.84 and 51.42 
 1.07 dB of peaking), against 24.91 and 19.09 GHz with the converter's schematic and estimated loads.
 The binding bandwidth of 15 GHz holds. The converter's 40 GHz allocation and the chain's 20 GHz
 stretch row are missed at ss_hot, as they were on the schematic.
+
+## Two rows with the cascodes
+
+With the cascodes the converter is drawn in two npn rows. The lower row holds the pair, ABBA four
+times between two dummies, with a follower at each end. The upper row holds the cascodes, ABBA twice
+between two dummies, half a pitch off the lower row so that its dummies reach the ground track between
+the pair's cells, and the Vbe multiplier of the cascode base at its right end. The pair's collectors
+(ca, cb) and the cascode base run in a channel between the rows, and the loads, level shift and
+capacitors sit above the upper row as before. The multiplier's resistors lie along the row to its
+right, with the base capacitor beyond them.
+
+The first draw failed DRC on TopMetal1 width (5.22 TM1.a) where the base capacitor's strap met its
+top plate a little inside the plate's edge, which left a notch. The strap now starts from the plate's
+own TopMetal1 edge, as the bias capacitors' straps do. With the pair at eight units a side and the
+cascodes, the converter block testbench on the extraction reads 23.2 GHz at ss_hot against 28.25 GHz
+before, and the chain 16.8 GHz against 18.3 GHz (ac testbench, extracted).

@@ -30,6 +30,50 @@ Each line below is the step and ac testbenches at ff_cold, with the converter's 
 
 More units a side cut the thermal resistance that each side's signal power works into, and degeneration or a lower current raises the resistance that it works against. Both cost bandwidth. The converter at 16 units a side loads node T with about 50 fF more, and the chain then reaches only 15.5 GHz at ss_hot on the converter's schematic (19.7 GHz before), which the extraction would bring under 15 GHz. With the thermal nodes of the best combination held in turn, the converter still adds 3.6 % and the buffer 2.2 %, so the shelf needs about ten times less thermal gain in the converter than it has, and no change tried reaches that within the bandwidth.
 
+## The converter with cascodes
+
+Lowering the pair's own Vce is the change that cuts its thermal term at its cause, so the pair now
+works under a cascode on each side. The step and ac testbenches at ff_cold gave these figures, the
+converter's schematic (no wire loads) in place of its extraction, the buffer at four units a side:
+
+| Converter | Creep (%) | Creep, converter held (%) | DC slope over 1 GHz (dB) | Zt at 1 GHz (dBohm) | Bandwidth (GHz) |
+|---|---|---|---|---|---|
+| four units a side, no cascode | 24.9 | | | | |
+| cascodes, base on a fixed drop 0.25 V below VCC | 15.5 | | | | |
+| cascodes, Vbe-multiplier base, pair Vce about 0.55 V | 14.6 | 6.2 | 1.30 | 55.2 | 35.2 |
+| the same with eight pair units a side | 12.0 | 6.6 | 1.07 | 57.5 | 32.0 |
+
+With the buffer's thermal nodes held instead, the multiplier version read 10.7 %, so the buffer
+still adds about 4 % and the converter about 5 to 8 %. More pair units a side at the same tail
+current also raised the gain by 2.3 dB, because the units' own emitter resistances are in
+parallel.
+
+The cascode base is the hard part. The pair's emitters sit a Vbe below T, and T sits 2 Vbe above
+ground, so at ss_cold (headroom 0.62 V) the base can't be more than about 0.1 V below VCC without
+the pair's forward Vbc passing 0.35 V, while at ff_hot (headroom 1.04 V) it must sit about 0.5 V
+below VCC or the cascode's own Vbc passes 0.4 V against the collector. A fixed drop from VCC can't
+do both. A Vbe multiplier of about 1.7 standing on the tail node, fed from VCC by 0.6 kohm, puts the
+base at the pair's emitters plus 1.7 Vbe, which keeps the pair at about 0.7 Vbe of Vce and 0.3 Vbe
+of forward Vbc wherever it has headroom. At ss_cold the multiplier starves and its base sits about
+0.08 V below VCC. The levels testbench (converter schematic) gave these operating points, dark:
+
+| Corner | Pair Vce (V) | Pair forward Vbc (V) | Cascode forward Vbc (V) |
+|---|---|---|---|
+| ss_cold | 0.54 | 0.33 | 0.28 |
+| tt | 0.55 | 0.31 | 0.26 |
+| ff_cold | 0.57 | 0.31 | 0.23 |
+| ff_hot | 0.53 | 0.27 | 0.20 |
+
+A peaking inductor of 70 pH in place of 100 pH was also tried (ac testbench, ff_cold and tt,
+converter schematic), and moved the peak by less than 0.01 dB. The rise near 17 GHz at the fast
+corners comes from the input stage's loop with the photodiode and bond wire, not from the inductor.
+
 ## What was kept
 
-The buffer now has four Nx=2 units a side at 0.8 mA per emitter, and its cascode base sits about 0.25 V below VCC on a 1.1 kohm resistor with a 0.23 mA sink, which moves that much of the pair's Vce to the cascode. At ff_cold the creep falls from 30.9 to 26.2 % and the DC slope from 2.52 to 2.20 dB, with 1 dB more transimpedance. The converter is unchanged. Its pair needs a lower Vce or many more units with the input stage's bandwidth won back elsewhere, and the comparator's input isolation needs a higher resistance, before the step rows can be met.
+The converter has eight pair units a side under four cascode units a side, with the
+Vbe-multiplier base, and the buffer has four Nx=2 units a side with its cascode base about 0.25 V
+below VCC. The step testbench with the converter extracted gives a creep of 12.6 % at ff_cold,
+10.3 % at ff_hot, 8.2 % at tt, 5.9 % at ss_cold and 2.9 % at ss_hot, and the DC slope over 1 GHz is
+1.15 dB at ff_cold, where it was 2.20 dB. So the peaking row is met again at every corner, while the
+flatness and step rows still miss at the fast corners and tt. What is left needs about half the
+pair's present thermal gain again and a lower Vce or more degeneration in the buffer's pair.
