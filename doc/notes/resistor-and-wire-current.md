@@ -28,8 +28,12 @@ scratch copy of commit d849fad) the worst resistors were:
 Before that run the input stage's RL1 bars, 1 µm wide, carried 1.9 mA each at ff_hot (1.57 times
 the limit) and the replica's 1.64 mA (1.37). They are now 2 µm wide and 5.04 µm long, the same
 resistance, at 0.79. The buffer's three rsil resistors carry the whole tail of their side when the
-output switches fully at 0.5 mApp, so they need about twice the width, which adds some 30 fF at each
-output.
+output switches fully at 0.5 mApp. The back terminations are now 10 µm wide (29 contacts a head,
+71.7 µm long for the same 50 Ω) and the emitter resistor 8 µm (23 contacts, 53.1 µm). The kit's
+model adds their area capacitance, about 33 fF at each output, and the buffer block testbench reads
+60.2 GHz at ff_hot and 57.3 GHz at ss_cold, where it read 71.0 and 66.2 GHz. The stress testbench at
+ff_hot and 2.625 V (input stage and converter extracted) then gives 0.896, on the converter's
+shared load bars, with the buffer's resistors below that.
 
 The kit's resistor model, r3_cmc, prints warnings in most runs that the current density is
 greater than jmax and that V(i2,c) is greater than vmax. The kit leaves these at the model's
