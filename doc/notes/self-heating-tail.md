@@ -55,14 +55,16 @@ below VCC or the cascode's own Vbc passes 0.4 V against the collector. A fixed d
 do both. A Vbe multiplier of about 1.7 standing on the tail node, fed from VCC by 0.6 kohm, puts the
 base at the pair's emitters plus 1.7 Vbe, which keeps the pair at about 0.7 Vbe of Vce and 0.3 Vbe
 of forward Vbc wherever it has headroom. At ss_cold the multiplier starves and its base sits about
-0.08 V below VCC. The levels testbench (converter schematic) gave these operating points, dark:
+0.07 V below VCC. The levels testbench (converter extracted) gave these operating points, dark:
 
 | Corner | Pair Vce (V) | Pair forward Vbc (V) | Cascode forward Vbc (V) |
 |---|---|---|---|
-| ss_cold | 0.54 | 0.33 | 0.28 |
-| tt | 0.55 | 0.31 | 0.26 |
-| ff_cold | 0.57 | 0.31 | 0.23 |
-| ff_hot | 0.53 | 0.27 | 0.20 |
+| ss_cold | 0.53 | 0.32 | 0.30 |
+| tt | 0.56 | 0.26 | 0.29 |
+| ff_hot | 0.56 | 0.21 | 0.25 |
+
+With 0.5 mApp PRBS7 the stress testbench (extracted) finds the largest forward Vbc of any npn13G2
+at 0.41 V at ff_hot and 2.625 V, code 000000, where it was 0.35 V before the cascodes.
 
 A peaking inductor of 70 pH in place of 100 pH was also tried (ac testbench, ff_cold and tt,
 converter schematic), and moved the peak by less than 0.01 dB. The rise near 17 GHz at the fast
