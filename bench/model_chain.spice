@@ -1,11 +1,11 @@
-* model_chain: stage responses in the chain, DAC codes and the comparator's threshold, for the model fit
+* model_chain: the chain's responses, DAC codes and the comparator's threshold, for the model fit
+* The model bench adds the photocurrent source iph from 0 to pdj, with AC 1.
 
 * a zero-volt source in series with IN reads the stage's input current
 vstage in in_stage 0
 xdut in_stage outp outn vcc 0 vdd_logic iref code0 code1 code2 code3 code4 code5 strobe dec tia
 vstrobe strobe 0 0
 cdec dec 0 2f
-iph 0 pdj dc 0 ac 1
 
 * code pins, set by alter in the control block
 vcode0 code0 0 0
@@ -49,6 +49,11 @@ let v_t = v(xdut.t)
 let v_conv = v(xdut.mp) - v(xdut.mn)
 let v_out = v(outp) - v(outn)
 wrdata model_ac.txt v(in) i_stage v_t v_conv v_out
+
+* DC slope with the devices free to heat, which the held AC run leaves out
+dc iph -2u 2u 2u
+let chain_zt_dc_ohm = ((v(outp) - v(outn))[2] - (v(outp) - v(outn))[0]) / 4u
+print chain_zt_dc_ohm
 
 * comparator preamplifier around zero input, at code 100000
 dc vdiff -2m 2m 0.5m

@@ -2,9 +2,10 @@
 
 // Real-number model of the receive chain, from photodiode current to OUTP - OUTN and the
 // comparator's decision. Each analog block is a rational transfer function in s whose
-// coefficients the model bench fits from block simulations at one corner and writes to the
-// parameter file. At start the model turns each one into a digital filter by the bilinear
-// transform, and then steps all of them every STEP_PS.
+// coefficients the model bench fits from simulations of the chain at one corner and writes to
+// the parameter file. Self-heating is one more section, a shelf with a pole and a zero. At
+// start the model turns each one into a digital filter by the bilinear transform, and then
+// steps all of them every STEP_PS.
 module tia_model #(
   parameter PARAMETERS = "model.params",
   parameter real STEP_PS = 0.1
@@ -21,19 +22,21 @@ module tia_model #(
   real pd_cj, pd_rs, pd_cp, pd_cin, pd_lb;
   real stage_rin, stage_zt, stage_wz, stage_w0, stage_q;
   real conv_gain, conv_wp;
+  real thermal_shelf, thermal_tau;
   real buf_gain, buf_wp;
   real dac_zero;
   real dac_bit [0:5];
   real cmp_offset;
 
   // digital sections: numerator b and denominator a in powers of 1/z, and the states
-  localparam int PD = 0, STAGE = 1, CONV = 2, BUFFER = 3;
-  real zb [0:3][0:4], za [0:3][0:4], zs [0:3][0:4];
+  localparam int PD = 0, STAGE = 1, CONV = 2, BUFFER = 3, THERMAL = 4;
+  real zb [0:4][0:4], za [0:4][0:4], zs [0:4][0:4];
 
   // signals along the chain
   real i_in;      // current into the input stage
   real v_t;       // node T
   real v_conv;    // converter output, differential
+  real v_heat;    // the same with the self-heating shelf
   real v_dac;     // DAC and offset, referred to the buffer input
   real v_out;
 
@@ -81,7 +84,7 @@ module tia_model #(
   // parameter file
   task automatic read_parameters;
     integer file, count;
-    logic [21:0] seen;
+    logic [23:0] seen;
     string name;
     real value;
     file = $fopen(PARAMETERS, "r");
@@ -112,10 +115,14 @@ module tia_model #(
       else if (name == "dac_bit4") begin dac_bit[4] = value; seen[19] = 1'b1; end
       else if (name == "dac_bit5") begin dac_bit[5] = value; seen[20] = 1'b1; end
       else if (name == "cmp_offset") begin cmp_offset = value; seen[21] = 1'b1; end
+      else if (name == "thermal_shelf") begin thermal_shelf = value; seen[22] = 1'b1; end
+      else if (name == "thermal_tau") begin thermal_tau = value; seen[23] = 1'b1; end
       else $fatal(1, "tia_model: unknown parameter %s in %s", name, PARAMETERS);
     end
     $fclose(file);
     if (seen !== '1) $fatal(1, "tia_model: parameters missing from %s (found %b)", PARAMETERS, seen);
+    if (!(thermal_shelf > 0.0) || !(thermal_tau > 0.0))
+      $fatal(1, "tia_model: thermal_shelf and thermal_tau must be positive in %s", PARAMETERS);
   endtask
 
   initial begin
@@ -147,6 +154,12 @@ module tia_model #(
     s_den = '{1.0, 1.0 / buf_wp, 0.0, 0.0, 0.0};
     bilinear(BUFFER, 1);
 
+    // self-heating: H(s) = (r + s tau) / (1 + s tau), so the DC gain is r times the fast gain,
+    // with the pole at 1/tau and the zero at r/tau
+    s_num = '{thermal_shelf, thermal_tau, 0.0, 0.0, 0.0};
+    s_den = '{1.0, thermal_tau, 0.0, 0.0, 0.0};
+    bilinear(THERMAL, 1);
+
     // start from the operating point with no photocurrent
     v_dac = (dac_output(code) + extra_offset) / buf_gain;
     v_out = dac_output(code) + extra_offset;
@@ -168,10 +181,12 @@ module tia_model #(
     i_in = section_step(PD, 4, iph);
     v_t = section_step(STAGE, 2, i_in);
     v_conv = section_step(CONV, 1, v_t);
+    v_heat = section_step(THERMAL, 1, v_conv);
 
     // The DAC and the offset act on the converter's collectors, so they reach the output
-    // through the buffer's pole. Both are given as OUTP - OUTN, hence the division.
-    v_dac = v_conv + (dac_output(code) + extra_offset) / buf_gain;
+    // through the buffer's pole. Both are given as OUTP - OUTN, hence the division. Their
+    // levels come from operating points, which already hold the devices' own heating.
+    v_dac = v_heat + (dac_output(code) + extra_offset) / buf_gain;
     v_out = section_step(BUFFER, 1, v_dac);
 
     vout = v_out;

@@ -17,7 +17,7 @@ def flat_chain(**changes):
     parameters = {"pd_cj": 1e-24, "pd_rs": 1e-3, "pd_cp": 1e-24, "pd_cin": 1e-24, "pd_lb": 1e-24,
                   "stage_rin": 50.0, "stage_zt": -300.0, "stage_wz": 1e16, "stage_w0": 1e16, "stage_q": 0.5,
                   "conv_gain": -2.0, "conv_wp": 2 * math.pi * 10e9, "buf_gain": 0.75, "buf_wp": 1e16,
-                  "dac_zero": 0.075, "cmp_offset": 0.0}
+                  "dac_zero": 0.075, "cmp_offset": 0.0, "thermal_shelf": 1.0, "thermal_tau": 10e-9}
     parameters.update({f"dac_bit{bit}": -0.0024 * 2 ** bit for bit in range(6)})
     parameters.update(changes)
     return parameters
@@ -172,3 +172,187 @@ def test_an_ngspice_error_in_the_log_fails():
     model_bench.check_log("Doing analysis at TEMP = 27\ndac_level_0 = 1e-3\n")
     with pytest.raises(model_bench.ModelError, match="1 errors"):
         model_bench.check_log('dac_level_0 = 1e-3\nError: no such vector "1.2\n')
+
+
+def bumps(amplitudes, peak=150e-12, level=0.02, width=3e-12, step=0.5e-12, stop=400e-12):
+    """Narrow bumps one UI apart around a main cursor at `peak`, on a level."""
+    time = numpy.arange(0.0, stop, step)
+    response = numpy.full(len(time), level)
+    for k, amplitude in zip((-1, 0, 1, 2), amplitudes):
+        response += amplitude * numpy.exp(-((time - peak - k * 40e-12) / width) ** 2)
+    return time, response
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_cursors_of_a_known_response_in_either_polarity(sign):
+    amplitudes = [sign * value for value in (0.002, 0.045, -0.0068, 0.0011)]
+    values, phase = model_bench.cursors(*bumps(amplitudes), pulse_start=50e-12)
+    assert phase == pytest.approx(150e-12, abs=0.1e-12)
+    assert values == pytest.approx(amplitudes, abs=2e-6)
+
+
+def test_cursors_tell_the_pre_cursor_from_the_post_cursor():
+    early = model_bench.cursors(*bumps([0.005, 0.04, 0.0, 0.0]), pulse_start=50e-12)[0]
+    late = model_bench.cursors(*bumps([0.0, 0.04, 0.005, 0.0]), pulse_start=50e-12)[0]
+    assert early[0] == pytest.approx(0.005, abs=2e-6) and early[2] == pytest.approx(0.0, abs=2e-6)
+    assert late[0] == pytest.approx(0.0, abs=2e-6) and late[2] == pytest.approx(0.005, abs=2e-6)
+
+
+def test_cursors_of_a_short_or_broken_record_fail():
+    time, response = bumps([0.0, 0.04, -0.006, 0.001], stop=220e-12)
+    with pytest.raises(model_bench.ModelError, match="two after"):
+        model_bench.cursors(time, response, pulse_start=50e-12)
+    time, response = bumps([0.0, 0.04, -0.006, 0.001])
+    with pytest.raises(model_bench.ModelError, match="starts after"):
+        model_bench.cursors(time + 60e-12, response, pulse_start=50e-12)
+    broken = response.copy()
+    broken[300] = math.nan
+    with pytest.raises(model_bench.ModelError):
+        model_bench.cursors(time, broken, pulse_start=50e-12)
+    with pytest.raises(model_bench.ModelError):
+        model_bench.cursors(time[::-1], response, pulse_start=50e-12)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_cursor_error_is_the_worst_of_the_four(order):
+    transistors = [0.001, 0.050, -0.007, 0.0005]
+    offsets = [0.0015, 0.0, 0.0, 0.0005][::order]
+    model = [t + o for t, o in zip(transistors, offsets)]
+    assert model_bench.cursor_error_pct(model, transistors) == pytest.approx(3.0)
+    # a main cursor that is off counts as well, whatever its sign
+    assert model_bench.cursor_error_pct([0.001, 0.045, -0.007, 0.0005], transistors) == pytest.approx(10.0)
+
+
+def test_cursor_error_without_four_cursors_or_a_main_cursor_fails():
+    with pytest.raises(model_bench.ModelError):
+        model_bench.cursor_error_pct([0.0, 0.05, 0.0], [0.0, 0.05, 0.0, 0.0])
+    with pytest.raises(model_bench.ModelError):
+        model_bench.cursor_error_pct([0.0, 0.05, 0.0, 0.0], [0.0, 0.0, 0.0, 0.0])
+
+
+@pytest.mark.parametrize("shelf_db", [0.0, 1.6, 3.0])
+def test_thermal_shelf_is_the_dc_slope_over_the_held_gain(shelf_db):
+    ratio = 10 ** (shelf_db / 20)
+    found = model_bench.thermal_parameters(440.0 * ratio, 440.0, 11.35e-9)
+    assert found["thermal_shelf"] == pytest.approx(ratio)
+    assert found["thermal_tau"] == pytest.approx(11.35e-9)
+    # a chain that inverts gives the same shelf
+    assert model_bench.thermal_parameters(-440.0 * ratio, -440.0, 11.35e-9)["thermal_shelf"] == pytest.approx(ratio)
+
+
+@pytest.mark.parametrize("dc_slope, held, tau", [(-530.0, 440.0, 11e-9), (math.nan, 440.0, 11e-9),
+                                                 (530.0, 0.0, 11e-9), (530.0, 440.0, 0.0), (530.0, 440.0, 11.0)])
+def test_thermal_parameters_out_of_range_fail(dc_slope, held, tau):
+    with pytest.raises(model_bench.ModelError):
+        model_bench.thermal_parameters(dc_slope, held, tau)
+
+
+def test_model_thermal_shelf_rises_with_its_time_constant(tmp_path):
+    # 3 dB of shelf with a 1 ns time constant after a 10 GHz pole: a 100 uA step gives 45 mV at
+    # once, then rises by 41 % of that with the time constant.
+    shelf = 10 ** (3 / 20)
+    model_bench.write_parameters(tmp_path / "model.params", flat_chain(thermal_shelf=shelf, thermal_tau=1e-9))
+    waveform = [(0.0, 0.0), (100e-12, 0.0), (112e-12, 100e-6)]
+    time, level = model_bench.model_response(tmp_path, tmp_path / "model.params", waveform, 6e-9, "step", 1.0)
+    step = level - level[0]
+    for after in (1e-9, 5e-9):
+        expected = 0.045 * (1 + (shelf - 1) * (1 - math.exp(-after / 1e-9)))
+        assert numpy.interp(0.106e-9 + after, time, step) == pytest.approx(expected, rel=0.01)
+
+
+def test_model_response_in_icarus_matches_the_fitted_response(tmp_path):
+    parameters = dict(flat_chain(), **PHOTODIODE)
+    parameters.update({"stage_rin": 20.0, "stage_zt": -260.0, "stage_wz": -3.6e11, "stage_w0": 1.2e11,
+                       "stage_q": 1.1, "conv_gain": -2.3, "conv_wp": 1.6e11, "buf_gain": 0.74, "buf_wp": 2.8e11})
+    model_bench.write_parameters(tmp_path / "model.params", parameters)
+    waveform = model_bench.pulse_waveform()
+    time, level = model_bench.model_response(tmp_path, tmp_path / "model.params", waveform, 400e-12, "pulse", 0.1)
+    in_icarus, _ = model_bench.cursors(time, level, 34e-12)
+    by_fft, _ = model_bench.cursors(time, model_bench.model_pulse(parameters, waveform, time), 34e-12)
+    assert in_icarus[1] == pytest.approx(0.0495, rel=0.03)
+    assert model_bench.cursor_error_pct(in_icarus, by_fft) < 0.3
+
+
+def test_model_response_of_a_garbled_waveform_fails(tmp_path):
+    model_bench.write_parameters(tmp_path / "model.params", flat_chain())
+    with pytest.raises(model_bench.ModelError):
+        model_bench.model_response(tmp_path, tmp_path / "model.params", [(0.0, 0.0), (50e-12, 1e-4), (40e-12, 0.0)],
+                                   200e-12, "garbled", 1.0)
+
+
+def chain_truth():
+    parameters = dict(PHOTODIODE)
+    parameters.update({"stage_rin": 19.0, "stage_zt": -255.0, "stage_wz": -3.6e11, "stage_w0": 1.2e11,
+                       "stage_q": 1.1, "conv_gain": -2.3, "conv_wp": 1.6e11, "buf_gain": 0.74, "buf_wp": 2.8e11})
+    return parameters
+
+
+def test_refit_recovers_the_chain_from_a_poor_start():
+    # the chain lags the model by 6 ps in both records, as a delay the model does not hold
+    truth = chain_truth()
+    frequency = numpy.geomspace(1e6, 2e11, 213)
+    chain_ac = model_bench.chain_response(frequency, truth) * numpy.exp(-2j * math.pi * frequency * 6e-12)
+    time = numpy.arange(0.0, 400e-12, 1e-12)
+    pulse = model_bench.model_pulse(truth, model_bench.pulse_waveform(), time, delay=6e-12)
+    start = dict(truth, stage_rin=47.0, stage_zt=-271.0, stage_wz=-1.5e12, stage_w0=1.6e11, stage_q=0.88)
+    found = dict(truth, **model_bench.refine_chain(start, frequency, chain_ac, time, pulse))
+    for name in ("stage_rin", "stage_zt", "stage_wz", "stage_w0", "stage_q"):
+        assert found[name] == pytest.approx(truth[name], rel=0.01), name
+    fitted = model_bench.cursors(time, model_bench.model_pulse(found, model_bench.pulse_waveform(), time), 34e-12)[0]
+    wanted = model_bench.cursors(time, model_bench.model_pulse(truth, model_bench.pulse_waveform(), time), 34e-12)[0]
+    assert model_bench.cursor_error_pct(fitted, wanted) < 0.1
+
+
+def test_refit_of_a_flat_or_short_pulse_fails():
+    truth = chain_truth()
+    frequency = numpy.geomspace(1e6, 2e11, 213)
+    chain_ac = model_bench.chain_response(frequency, truth)
+    time = numpy.arange(0.0, 400e-12, 1e-12)
+    with pytest.raises(model_bench.ModelError, match="flat"):
+        model_bench.refine_chain(truth, frequency, chain_ac, time, numpy.zeros(len(time)))
+    with pytest.raises(model_bench.ModelError, match="short"):
+        model_bench.refine_chain(truth, frequency, chain_ac, time[:20], numpy.ones(20))
+
+
+def test_eye_waveform_carries_the_system_benchs_bits():
+    bits = model_bench.prbs.prbs7(count=3 * 127)
+    corners = model_bench.eye_waveform()
+    assert corners[0] == (0.0, 0.0)
+    first_one = bits.index(1)
+    rise = next(point for point in corners[1:] if point[1] > 0)
+    # the first rising edge ends 6 ps after the first one's bit starts
+    assert rise[0] == pytest.approx(1e-9 + first_one * 40e-12 + 6e-12)
+    assert max(value for _, value in corners) == pytest.approx(100e-6)
+
+
+def test_model_prbs7_eye_of_one_pole(tmp_path):
+    # The same pole as the PRBS31 record's test (66.7 % with sharp edges), here with 12 ps edges,
+    # against the pole stepped exactly in numpy on the same photocurrent.
+    tau = 40e-12 / math.log(4)
+    model_bench.write_parameters(tmp_path / "model.params", flat_chain(conv_wp=1 / tau))
+    step = 0.05e-12
+    corners = numpy.array(model_bench.eye_waveform())
+    time = numpy.arange(0.0, 1e-9 + 390 * 40e-12, step)
+    current = numpy.interp(time + step / 2, corners[:, 0], corners[:, 1])
+    decay = math.exp(-step / tau)
+    level = numpy.zeros(len(time))
+    for k in range(1, len(time)):
+        level[k] = decay * level[k - 1] + (1 - decay) * 450 * current[k - 1]
+    expected = model_bench.eye.measure(time, level, model_bench.prbs.prbs7(), 1e-9, 40e-12, 3)["eye_pct"]
+    assert 55 < expected < 62
+    assert model_bench.model_eye(tmp_path, tmp_path / "model.params")["eye_pct"] == pytest.approx(expected, abs=0.3)
+
+
+def test_model_prbs7_eye_of_an_inverting_chain_is_closed(tmp_path):
+    model_bench.write_parameters(tmp_path / "model.params", flat_chain(conv_gain=2.0))
+    assert model_bench.model_eye(tmp_path, tmp_path / "model.params")["eye_pct"] < 0
+
+
+def test_printed_figures_must_come_once_as_numbers():
+    assert model_bench.printed("unit_tau_s = 1.135198e-08\n", "unit_tau_s") == pytest.approx(11.35198e-9)
+    with pytest.raises(model_bench.ModelError):
+        model_bench.printed("unit_tau_s = 1e-08\nunit_tau_s = 1e-08\n", "unit_tau_s")
+    with pytest.raises(model_bench.ModelError):
+        model_bench.printed("unit_tau_s = nan\n", "unit_tau_s")
+    with pytest.raises(model_bench.ModelError):
+        model_bench.printed("", "chain_zt_dc_ohm")
