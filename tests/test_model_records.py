@@ -38,3 +38,24 @@ def test_a_record_with_every_code_at_an_end_fails():
     rows = [(float(k), 10.0, "000000") for k in range(10)] + [(11.0, -10.0, "111111")]
     with pytest.raises(model_records.RecordError):
         model_records.trim_summary(log(rows))
+
+
+SUMMARY = ("model ss_hot: chain_bw_ghz=18.5, bw_ghz=18.39, bw_error_pct=0.5978, cursor_error_pct=1.252, "
+           "thermal_shelf_db=1.112, thermal_tau_ns=11.35, eye_pct=93.99\n"
+           "row model_bandwidth, met on the schematic: 0.5978 % (at most 10) at ss_hot\n")
+
+
+def test_bench_figures_come_from_the_corners_summary_line():
+    found = model_records.bench_figures(SUMMARY, "ss_hot")
+    assert found == {"bw_error_pct": 0.5978, "cursor_error_pct": 1.252, "eye_pct": 93.99,
+                     "thermal_shelf_db": 1.112, "thermal_tau_ns": 11.35}
+
+
+@pytest.mark.parametrize("log", [SUMMARY.replace("cursor_error_pct=1.252, ", ""),
+                                 SUMMARY.replace("eye_pct=93.99", "eye_pct=nan?"),
+                                 SUMMARY.replace("eye_pct=93.99", "eye_pct=nan"),
+                                 SUMMARY.replace("model ss_hot:", "model tt:")],
+                         ids=["missing", "garbled", "nan", "other_corner"])
+def test_bench_figures_missing_or_garbled_fail(log):
+    with pytest.raises(model_records.RecordError):
+        model_records.bench_figures(log, "ss_hot")
