@@ -563,6 +563,8 @@ def main():
             print(f"thermal_shelf_db = {20 * math.log10(parameters['thermal_shelf']):.4g}")
             print(f"thermal_tau_ns = {parameters['thermal_tau'] * 1e9:.4g}")
             print(f"eye_pct = {eye_figures['eye_pct']:.4g}")
+            print(f"eye_swing_mv = {eye_figures['swing_mv']:.4g}")
+            print(f"eye_opening_mv = {eye_figures['eye_pct'] * eye_figures['swing_mv'] / 100:.4g}")
     except ModelError as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1

@@ -2,7 +2,7 @@
 
 Swept from 1 MHz, the ac testbench showed the differential transimpedance 2.85 dB under its 1 GHz value at tt and 4.3 dB at ss_hot. A transient with a 10 MHz photocurrent sine showed about 2 dB at ss_hot but almost none at tt. The two analyses disagree because ngspice's AC analysis gets the kit's self-heating network wrong, and a real loss in the level shift sat underneath.
 
-One npn13G2 (Nx=1, Vbe 0.88 V, 1.46 mA, 100 ohm load, tt, 27 C) shows the fault alone. Its gain is 1.32 in AC from 10 kHz to 1 MHz and rises to 1.78 above 100 MHz, while the slope of a DC sweep gives 2.69 and a 1 MHz transient gives 2.74. With selft=0 all three give 1.56. The thermal time constant of a unit is about 5 ns, so the turn sits near 30 MHz. Physically the feedback is positive (a unit that carries more current heats and conducts still more), which the DC sweep and the transient show, but the AC analysis turns it into a loss.
+One npn13G2 (Nx=1, Vbe 0.88 V, 1.46 mA, 100 ohm load, tt, 27 C) shows the fault alone. Its gain is 1.32 in AC from 10 kHz to 1 MHz and rises to 1.78 above 100 MHz, while the slope of a DC sweep gives 2.69 and a 1 MHz transient gives 2.74. With selft=0 all three give 1.56. The thermal time constant of a unit is 11.35 ns as ngspice simulates it (see the note on the thermal time constant), so the turn sits near 14 MHz. Physically the feedback is positive (a unit that carries more current heats and conducts still more), which the DC sweep and the transient show, but the AC analysis turns it into a loss.
 
 In the first cut the AC analysis put 1.1 dB of that false loss into the converter pair and 0.35 dB into the buffer at tt. In a 10 MHz transient the same stages gained 1.0 and 0.6 dB instead. The level shift really did lose signal: its 1.5 kohm resistor worked into the shift sink (17.8 kohm at tt, 9.5 kohm at ss_hot) and the buffer's input (16 kohm and 6.4 kohm), so it passed 0.85 of the signal at tt and 0.72 at ss_hot below its 2 pF bypass. At tt the real self-heating gain and the shift's loss cancelled, which is why the transient looked flat there, while at ss_hot the shift's 2.9 dB won.
 
