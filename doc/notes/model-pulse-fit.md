@@ -30,7 +30,8 @@ The model's PRBS7 eye still differs from the transistors' by 2 to 15 points, alt
 pulses agree. The eye measurement takes the phase with the widest opening in millivolts and
 divides by the mean swing there. When the widest opening of two near-identical responses falls
 at different phases, one near the pulse's peak (larger swing, more ISI) and one a few picoseconds
-earlier, the percentages part while the openings in millivolts agree. At ss_cold the model's
-widest opening is 31 mV at its peak, 80.6 % of 38.6 mV, while the transistors' pulse, superposed
-over the same bits, opens 31.7 mV a few picoseconds earlier, 97.4 % of 32.5 mV. The model bench
-prints the opening and the swing beside the percentage for that reason.
+earlier, the percentages part while the openings in millivolts stay close. At ss_cold the model
+bench gives the model's widest opening as 30.3 mV at its peak, 80.6 % of 37.6 mV. The
+transistors' pulse from the same run, superposed by hand over the same bits without self-heating,
+opens 31.7 mV about 10 ps before its peak, 97.4 % of 32.5 mV, and the system testbench reads 95.7 %. The
+model bench prints the opening and the swing beside the percentage for that reason.
