@@ -49,8 +49,7 @@ module pwl_response;
 
     read_waveform;
 
-    // Samples fall half a step off the model's own updates, and each is the output for the
-    // photocurrent applied up to that time.
+    // The input changes and the samples are read half a step off the model's own updates.
     now = 0.0;
     next_sample = 0.0;
     segment = 0;
