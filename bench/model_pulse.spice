@@ -25,8 +25,8 @@ xunit unitc unitb 0 0 npn13G2 nx=1
 
 .control
 save v(outp) v(outn)
-* The bit ends by 86 ps and the chain has settled by 400 ps. A 2 ps ceiling keeps the cursors
-* within 0.1 % of a 1 ps run at half its cost.
+* The bit ends by 86 ps and the chain has settled within 0.1 % by 400 ps. A 2 ps ceiling keeps
+* the cursors within 0.1 % of a 1 ps run.
 tran 0.5p 400p 0 2p
 let v_out = v(outp) - v(outn)
 wrdata model_pulse.txt v_out
