@@ -417,7 +417,8 @@ def simulate(folder):
 def simulate_pulse(folder):
     """The single-bit pulse on the chain with the devices free to heat, and the unit npn13G2's time constant.
 
-    The thermal holds are left out here because their 1 F capacitors slow the transient by half.
+    The thermal holds are left out here because their 1 F capacitors make the transient about
+    three times slower.
     """
     corners = " ".join(f"{time * 1e12:.4f}p {value:.6g}" for time, value in pulse_waveform())
     includes = corner_includes() + [ROOT / "bench" / "fixture.spice", ROOT / "cells" / "tia.spice"]

@@ -22,9 +22,9 @@ the two up. The photodiode, converter and buffer keep their block fits. The refi
 −3.6e11 rad/s. At tt the model's cursors now lie within 1.4 % of the transistors' main cursor and
 its bandwidth within 1.1 %.
 
-The first form of the pulse run kept the thermal holds of the AC run in the transient. Their 1 F
-capacitors made the run half as fast again, so the pulse now runs in a deck of its own without
-them, with the devices free to heat.
+The first form of the pulse run kept the thermal holds of the AC run in the transient. With
+their 1 F capacitors the 400 ps transient took about 14 s at tt instead of 5 s, so the pulse now
+runs in a deck of its own without them, with the devices free to heat.
 
 The model's PRBS7 eye still differs from the transistors' by 2 to 15 points, although the
 pulses agree. The eye measurement takes the phase with the widest opening in millivolts and
