@@ -6,25 +6,48 @@
 current transfer ratio of equation (1) of the InP reference, with R_in for the stage's input
 impedance. The input stage is a transimpedance with two poles and a zero, the converter and the
 buffer are a gain with one pole each, the DAC adds a weight for each set bit at the converter's
-collectors, and the comparator adds its offset and decides on the strobe's rising edge. At start
-the model turns each transfer function into a digital filter by the bilinear transform and then
-steps them all with a fixed time step. It runs in Icarus.
+collectors, and the comparator adds its offset and decides on the strobe's rising edge.
+Self-heating is a shelf after the converter, (r + sτ)/(1 + sτ), which lifts the gain by r below
+about 1/(2πτ). At start the model turns each transfer function into a digital filter by the
+bilinear transform and then steps them all with a fixed time step. It runs in Icarus.
 
-The model testbench (`tools/model_bench.py` with `bench/model_chain.spice`) fits every parameter
-at the corner that signoff gives, from one run of the whole chain on the same netlist as the
-other testbenches. The AC sweep at the operating point, at code 100000, gives each stage's own
-response in place: the current into IN through a zero-volt source, node T, the converter's
-output and OUTP − OUTN. R_in is the value for which equation (1) best matches the simulated
-current transfer from 1 to 40 GHz, and the stages are fitted by a rational least-squares fit over
-the same band. The DAC's bits come from seven operating points near the balance code, and the
-comparator's offset from a DC sweep of a second comparator at the outputs' common mode. The
-photodiode values are read from the testbench fixture. The testbench then simulates the model's
-own response to swept photocurrent tones in Icarus and prints the bandwidth error against the
-chain's AC bandwidth at that corner (`model_bandwidth`) and the model's own bandwidth (`model_own_bandwidth`, which
-the RF-length fault must fail).
+The model testbench (`tools/model_bench.py` with `bench/model_chain.spice` and
+`bench/model_pulse.spice`) fits every parameter at the corner that signoff gives, on the same
+netlist as the other testbenches, in two ngspice runs of the whole chain at code 100000:
 
-The model's bandwidth lies a few percent low, mostly because the stage's input impedance runs from
-19 ohm at 1 GHz to 54 ohm near 25 GHz, while equation (1) takes it as constant (see doc/notes).
+- With every thermal node held, the AC sweep gives each stage's own response in place (the
+  current into IN through a zero-volt source, node T, the converter's output and OUTP − OUTN), a
+  DC sweep of the photocurrent gives the chain's DC slope with the devices free to heat, seven
+  operating points near the balance code give the DAC's bits, and a DC sweep of a second
+  comparator at the outputs' common mode gives the comparator's offset.
+- With the devices free to heat, a single-bit pulse of 100 uA (one 40 ps bit with 12 ps edges,
+  through the fixture's photodiode) gives the chain's pulse response. A unit npn13G2 beside the
+  chain gives rth × cth as ngspice applies it.
+
+The stages are first fitted one by one over 1 to 40 GHz, as rational least-squares fits, with
+R_in taken from the simulated current transfer. R_in and the input stage's gain, zero and poles
+are then refitted so that the whole model matches the chain's pulse and its AC response over its
+own 1 GHz value, in magnitude and phase (see the note "Model eye more open than the
+transistors'"). The shelf r is the DC slope over the held AC gain at 1 MHz, and τ is the unit's
+thermal time constant, 11.35 ns at every corner (see the note "Thermal time constant of npn13G2
+in ngspice"). The photodiode values are read from the testbench fixture.
+
+The testbench then runs the model in Icarus and prints four comparisons with the transistors:
+
+| Figure | Row | What is compared |
+|---|---|---|
+| `bw_error_pct` | `model_bandwidth` | bandwidth from the model's swept tones against the chain's AC bandwidth |
+| `bw_ghz` | `model_own_bandwidth` | the model's own bandwidth, which the RF-length fault must fail |
+| `cursor_error_pct` | `model_cursors` | the largest difference between the model's and the transistors' pre-cursor, main cursor and first two post-cursors of the same pulse, each taken at its own response's main-cursor phase above the level before the pulse, over the transistors' main cursor |
+| `eye_pct` | `model_eye` (reported) | the model's PRBS7 eye at 100 uApp, over the system testbench's bits and with its measurement |
+
+The model's eye and the transistors' can part by many points although their pulses agree within
+a few percent of the main cursor; the datasheet gives both at each corner. The eye measurement
+takes the phase of the widest opening in millivolts and divides by the mean swing there. In the
+model testbench at commit 1f9e11d at ss_cold, the model's widest opening lay at the pulse's peak
+while the transistors' lay about 10 ps earlier, where the swing is smaller, and the two openings
+in millivolts were within 5 % of each other (see the note "Model eye more open than the
+transistors'").
 
 ## Trim logic
 
