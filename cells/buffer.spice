@@ -10,8 +10,9 @@ xrtn vcc outn gnd rsil w=10u l=71.7u
 
 * cascodes
 * The shared base sits about 0.25 V below VCC, so that the pair below keeps less of the supply.
-* A pair device's power follows its signal current times its Vce, and with the kit's 4.9 ns
-* thermal time constant that power lifts the gain below about 30 MHz.
+* A pair device's power follows its signal current times its Vce, and through the device's
+* thermal time constant (6.1 ns for Nx=2 as ngspice runs it) that power lifts the gain below
+* some tens of MHz.
 xq3 outn cbase can gnd npn13G2 Nx=4   $ 1.9 mA per emitter at ff_hot, under the 9 mA knee
 xq4 outp cbase cbn gnd npn13G2 Nx=4
 xrcb vcc cbase gnd rppd w=1u l=3.48u   $ 1.1 k

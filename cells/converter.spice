@@ -20,7 +20,7 @@ xrln top cn gnd rppd w=10u l=1.56u
 
 * pair, T side leads to cp through its cascodes
 * Eight one-emitter units a side, each its own instance for matching and for the kit's drawable
-* cell. No external degeneration. Self-heating lifts a unit's gain below about 30 MHz by roughly
+* cell. No external degeneration. Self-heating lifts a unit's gain below about 15 MHz by roughly
 * dVbe/dT times rth times Vce, so the pair keeps only about 0.55 V of Vce and the cascodes above
 * take the rest of the collector drop. Half the current density per unit doubles its re against
 * the same thermal term.

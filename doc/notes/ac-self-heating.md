@@ -16,4 +16,4 @@ The level shift now passes DC (see the note on the converter level shift). The a
 | ff_cold | 0 | +2.45 |
 | ff_hot | 0 | +1.97 |
 
-In transient at ss_hot the 10 MHz transimpedance is 0.35 dB above its 1 GHz value. Note that self-heating lifts the gain below about 30 MHz by up to 2.5 dB at ff_cold. PRBS7 at 25 Gb/s does not reach that band, but long runs of identical bits will come out larger than short ones.
+In transient at ss_hot the 10 MHz transimpedance is 0.35 dB above its 1 GHz value. Note that self-heating lifts the gain below some tens of MHz by up to 2.5 dB at ff_cold. PRBS7 at 25 Gb/s does not reach that band, but long runs of identical bits will come out larger than short ones.

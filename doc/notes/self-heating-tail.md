@@ -1,6 +1,6 @@
 # Self-heating tail of the converter and the buffer
 
-A 100 uA photocurrent step at ff_cold gave 53.2 mV of OUTP - OUTN 0.2 ns after the edge and 69.4 mV by 50 ns, a creep of 30.9 %, and 31.6 % of the step was still there 0.2 ns after the light went off (step testbench, input stage and converter extracted). The DC slope of the ac testbench lay 2.52 dB above the 1 GHz transimpedance. Every unit npn13G2 heats by about 11.35 K/mW with a 4.9 ns time constant, and a device whose power follows its signal current gains in its own Vbe at low frequency. The effect acts like a negative emitter resistance of roughly dVbe/dT times rth times Vce on each unit, set against the unit's own emitter resistance.
+A 100 uA photocurrent step at ff_cold gave 53.2 mV of OUTP - OUTN 0.2 ns after the edge and 69.4 mV by 50 ns, a creep of 30.9 %, and 31.6 % of the step was still there 0.2 ns after the light went off (step testbench, input stage and converter extracted). The DC slope of the ac testbench lay 2.52 dB above the 1 GHz transimpedance. Every unit npn13G2 heats by about 11.35 K/mW, with a time constant of 11.35 ns as ngspice runs it (see the note on the thermal time constant), and a device whose power follows its signal current gains in its own Vbe at low frequency. The effect acts like a negative emitter resistance of roughly dVbe/dT times rth times Vce on each unit, set against the unit's own emitter resistance.
 
 We found the share of each block by holding the thermal nodes of one block at a time with 1 F capacitors, in a copy of the step testbench (a diagnostic only). At ff_cold the shares multiply:
 
