@@ -29,6 +29,7 @@ foreach first -10 100
   * search at the first end
   option temp=$first
   set code = 0
+  set kept = 0
   foreach bit 32 16 8 4 2 1
     let trial = $code + $bit
     alter vcode0 dc = $high * (floor(trial/1) - 2*floor(trial/2))
@@ -41,6 +42,11 @@ foreach first -10 100
     let trial = $code + $bit
     if v(outp) - v(outn) > 0
       set code = "$&trial"
+      let trimmed = (v(outp) - v(outn)) * 1e3
+      let vbe_first = v(xdut.xbias.hd1)
+      set trimmed_mv = "$&trimmed"
+      set vbe_first_v = "$&vbe_first"
+      set kept = 1
     end
   end
 
@@ -52,11 +58,15 @@ foreach first -10 100
   alter vcode3 dc = $high * (floor(found/8) - 2*floor(found/16))
   alter vcode4 dc = $high * (floor(found/16) - 2*floor(found/32))
   alter vcode5 dc = $high * floor(found/32)
-  op
-  let trimmed = (v(outp) - v(outn)) * 1e3
-  let vbe_first = v(xdut.xbias.hd1)
-  set trimmed_mv = "$&trimmed"
-  set vbe_first_v = "$&vbe_first"
+  * The found code's operating point at the first end is the last kept trial's, so it is
+  * simulated again only when no bit was kept.
+  if $kept = 0
+    op
+    let trimmed = (v(outp) - v(outn)) * 1e3
+    let vbe_first = v(xdut.xbias.hd1)
+    set trimmed_mv = "$&trimmed"
+    set vbe_first_v = "$&vbe_first"
+  end
   option temp=$second
   op
   let moved = (v(outp) - v(outn)) * 1e3
