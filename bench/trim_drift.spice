@@ -19,59 +19,95 @@ set high = "$&logic_high"
 let vbe_corner_v = v(xdut.xbias.hd1)
 print vbe_corner_v
 
+* operating points met so far, 64 codes at -10 C then 64 at 100 C
+* An operating point depends only on the code and the temperature, so each one is simulated once
+* and read back from these vectors of the first plot when the search or a read meets it again.
+let seen = vector(128) * 0
+let seen_mv = vector(128) * 0
+let seen_vbe = vector(128) * 0
+* the operating point above, code 100000 at the corner's own temperature
+set slot = -1
+if $temp = -10
+  set slot = 32
+end
+if $temp = 100
+  set slot = 96
+end
+if $slot >= 0
+  let op1.seen[$slot] = 1
+  let op1.seen_mv[$slot] = (v(outp) - v(outn)) * 1e3
+  let op1.seen_vbe[$slot] = v(xdut.xbias.hd1)
+end
+
 foreach first -10 100
   if $first < 0
     set second = 100
+    set first_base = 0
+    set second_base = 64
   else
     set second = -10
+    set first_base = 64
+    set second_base = 0
   end
 
   * search at the first end
   option temp=$first
   set code = 0
-  set kept = 0
   foreach bit 32 16 8 4 2 1
     let trial = $code + $bit
-    alter vcode0 dc = $high * (floor(trial/1) - 2*floor(trial/2))
-    alter vcode1 dc = $high * (floor(trial/2) - 2*floor(trial/4))
-    alter vcode2 dc = $high * (floor(trial/4) - 2*floor(trial/8))
-    alter vcode3 dc = $high * (floor(trial/8) - 2*floor(trial/16))
-    alter vcode4 dc = $high * (floor(trial/16) - 2*floor(trial/32))
-    alter vcode5 dc = $high * floor(trial/32)
-    op
-    let trial = $code + $bit
-    if v(outp) - v(outn) > 0
-      set code = "$&trial"
-      let trimmed = (v(outp) - v(outn)) * 1e3
-      let vbe_first = v(xdut.xbias.hd1)
-      set trimmed_mv = "$&trimmed"
-      set vbe_first_v = "$&vbe_first"
-      set kept = 1
+    let slot = $first_base + trial
+    set trial = "$&trial"
+    set slot = "$&slot"
+    if op1.seen[$slot] = 0
+      alter vcode0 dc = $high * (floor($trial/1) - 2*floor($trial/2))
+      alter vcode1 dc = $high * (floor($trial/2) - 2*floor($trial/4))
+      alter vcode2 dc = $high * (floor($trial/4) - 2*floor($trial/8))
+      alter vcode3 dc = $high * (floor($trial/8) - 2*floor($trial/16))
+      alter vcode4 dc = $high * (floor($trial/16) - 2*floor($trial/32))
+      alter vcode5 dc = $high * floor($trial/32)
+      op
+      let op1.seen[$slot] = 1
+      let op1.seen_mv[$slot] = (v(outp) - v(outn)) * 1e3
+      let op1.seen_vbe[$slot] = v(xdut.xbias.hd1)
+    end
+    if op1.seen_mv[$slot] > 0
+      set code = $trial
     end
   end
 
   * the found code at both ends
-  let found = $code
-  alter vcode0 dc = $high * (floor(found/1) - 2*floor(found/2))
-  alter vcode1 dc = $high * (floor(found/2) - 2*floor(found/4))
-  alter vcode2 dc = $high * (floor(found/4) - 2*floor(found/8))
-  alter vcode3 dc = $high * (floor(found/8) - 2*floor(found/16))
-  alter vcode4 dc = $high * (floor(found/16) - 2*floor(found/32))
-  alter vcode5 dc = $high * floor(found/32)
-  * The found code's operating point at the first end is the last kept trial's, so it is
-  * simulated again only when no bit was kept.
-  if $kept = 0
-    op
-    let trimmed = (v(outp) - v(outn)) * 1e3
-    let vbe_first = v(xdut.xbias.hd1)
-    set trimmed_mv = "$&trimmed"
-    set vbe_first_v = "$&vbe_first"
+  foreach base $first_base $second_base
+    let slot = $base + $code
+    set slot = "$&slot"
+    if op1.seen[$slot] = 0
+      if $base = $first_base
+        option temp=$first
+      else
+        option temp=$second
+      end
+      alter vcode0 dc = $high * (floor($code/1) - 2*floor($code/2))
+      alter vcode1 dc = $high * (floor($code/2) - 2*floor($code/4))
+      alter vcode2 dc = $high * (floor($code/4) - 2*floor($code/8))
+      alter vcode3 dc = $high * (floor($code/8) - 2*floor($code/16))
+      alter vcode4 dc = $high * (floor($code/16) - 2*floor($code/32))
+      alter vcode5 dc = $high * floor($code/32)
+      op
+      let op1.seen[$slot] = 1
+      let op1.seen_mv[$slot] = (v(outp) - v(outn)) * 1e3
+      let op1.seen_vbe[$slot] = v(xdut.xbias.hd1)
+    end
   end
-  option temp=$second
-  op
-  let moved = (v(outp) - v(outn)) * 1e3
-  let vbe_second = v(xdut.xbias.hd1)
+  let slot = $first_base + $code
+  set slot = "$&slot"
+  let trimmed = op1.seen_mv[$slot]
+  let vbe_first = op1.seen_vbe[$slot]
+  let slot = $second_base + $code
+  set slot = "$&slot"
+  let moved = op1.seen_mv[$slot]
+  let vbe_second = op1.seen_vbe[$slot]
+  set trimmed_mv = "$&trimmed"
   set moved_mv = "$&moved"
+  set vbe_first_v = "$&vbe_first"
   set vbe_second_v = "$&vbe_second"
   if $first < 0
     set cold_code = $code
