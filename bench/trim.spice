@@ -21,7 +21,7 @@ adac [d_code0 d_code1 d_code2 d_code3 d_code4 d_code5 d_strobe d_done]
 .model to_analog dac_bridge(out_low=0 out_high={vdd_logic} out_undef={vdd_logic/2} t_rise=30p t_fall=30p)
 cdone done 0 5f
 
-.option noopiter
+.option method=gear reltol=1e-4 noopiter
 .control
 * XSPICE devices make ngspice cut trtol to 1. The default of 7 gave the same code and offsets.
 set xtrtol=7
