@@ -50,16 +50,17 @@ keeps OUTP - OUTN and the diode's Vbe of every code and temperature it has simul
 of the first plot, and simulates each one once. An operating point depends only on the code and
 the temperature, so the figures are the same to every printed digit.
 
-| Run | Operating points | CPU s before | CPU s after |
+| Runs | Operating points | CPU s before | CPU s after |
 |---|---|---|---|
-| ss_cold, sample 1 | 17 to 13 | 39.3 | 28.7 |
-| ss_cold, sample 2 | 17 to 12 | 35.0 | 24.4 |
-| ff_cold, samples 1 and 2 | 17 to 12 each | 41.1 and 38.6 | 63.8 for both under `signoff sim -j 2` |
+| ss_cold, sample 1, by hand | 17 to 13 | 39.3 | 28.7 |
+| ss_cold, sample 2, by hand | 17 to 12 | 35.0 | 24.4 |
+| all 20 runs, `signoff sim signoff/tia.toml trim_drift -j 2` | 340 to 247 | 673.5 | 510.5 |
 
-Before and after, ss_cold sample 1 gives codes 35 and 36, 1.73307 and 0.742339 mV after trim,
-3.18742 and -0.0299254 mV read at the other end; ff_cold sample 2 gives codes 45 and 45, 1.75888
-and 1.72314 mV, and 1.72314 and 1.75888 mV. The pairs of runs in the table ran side by side, so
-the cut is about 28 %, and trim_drift should take about 12 CPU-minutes in CI.
+Every figure of the 20 runs is the same before and after. ss_cold sample 1, for one, gives codes
+35 and 36, 1.73307 and 0.742339 mV after trim, and 3.18742 and -0.0299254 mV read at the other
+end, and the rows read 3.906 mV at ss_cold and 4.201 mV at ff_cold as in the CI run. The two hand
+runs of each sample ran side by side. The cut is about 24 % over the whole testbench, so
+trim_drift should take about 13 CPU-minutes in CI.
 
 ## Tried and not kept
 
@@ -89,7 +90,7 @@ which passed all 51 runs in the CI run of R27.
 
 ## What is left
 
-With the cut, the six testbenches come to about 172 CPU-minutes and the whole CI to about 199, far
+With the cut, the six testbenches come to about 173 CPU-minutes and the whole CI to about 200, far
 above 90. Nothing was dropped and no figure moved. The time of the trim, system and stress runs is
 set by the clock and data edges, which the specification requires to be real, and by the cost of
 evaluating the devices at each iteration. dac_reach and trim_drift are chains of operating points
