@@ -34,20 +34,20 @@ clock pulse ngspice starts again at first order, with a tenth of the last step o
 to the next corner, and the step can then at most double. A 20 ps edge takes about 19 points: five
 on the ramp, five while the step recovers and seven doublings back to the 250 ps ceiling. An idle
 clock period costs 38 points at reltol 1e-4, and the 57 periods make about three quarters of the
-trim run, so a higher ceiling cannot help. With 100 ps edges the
-trim run took 2,879 points instead of 2,944, and a clock without corners (a tanh of a sine through
-the same 50 ohm) rejected so many steps that it took 12,767 and 14,435 iterations for 140 ps and
-60 ps edges, so the fixture's clock was left as it is. In the stress runs the 12 ps edges of the
-PRBS7 current play the same part.
+trim run, so a higher ceiling cannot help. With 100 ps edges the trim run took 2,879 points
+instead of 2,944, and a clock without corners (a tanh of a sine through the same 50 ohm) rejected
+so many steps that it took 12,767 and 14,435 iterations for 140 ps and 60 ps edges, so the
+fixture's clock was left as it is. In the stress runs the 12 ps edges of the PRBS7 current play the
+same part.
 
 ## The cut
 
 trim_drift simulated 17 operating points a run, and several of them twice: the operating point
 before the search is code 100000 at the corner's own temperature, which is the first trial of the
 search at -10 C at both of its corners, the found code at the first end is one of the trials
-unless no bit was kept, and the other end's search often passes through the code read there. The testbench now
-keeps OUTP - OUTN and the diode's Vbe of every code and temperature it has simulated, in vectors
-of the first plot, and simulates each one once. An operating point depends only on the code and
+unless no bit was kept, and the other end's search often passes through the code read there. The
+testbench now keeps OUTP - OUTN and the diode's Vbe of every code and temperature it has
+simulated, in vectors of the first plot, and simulates each one once. An operating point depends only on the code and
 the temperature, so the figures are the same to every printed digit.
 
 | Runs | Operating points | CPU s before | CPU s after |
@@ -82,10 +82,11 @@ trim_drift should take about 13 CPU-minutes in CI.
 | dac_reach | every node set by .nodeset to the converged solution, Newton first | no convergence in 100 iterations, then gmin stepping |
 | dac_reach | default reltol | the same iteration counts |
 
-The default reltol passed at tt and at ss_hot sample 1 in the trim testbench, but 1 of 11 runs at
-ff_hot stopped each time, on different samples and devices. Both stops were in npn13G2 (VBIC with
-self-heating), whose temperature limiting receives NaN in every operating point of every run
-("The temperature limiting function received NaN"). The trim testbench keeps gear at reltol 1e-4,
+In the trim testbench the default reltol passed at tt with both methods and at ss_hot sample 1
+with trapezoidal integration (code 35, offsets within 2 µV), but 1 of 11 runs at ff_hot stopped
+with each method, on different samples and devices. Both stops were in npn13G2 (VBIC with
+self-heating), whose temperature limiting receives NaN during the operating point of every run
+that was read ("The temperature limiting function received NaN"). The trim testbench keeps gear at reltol 1e-4,
 which passed all 51 runs in the CI run of R27.
 
 ## What is left
