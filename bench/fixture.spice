@@ -1,4 +1,4 @@
-* fixture: photodiode and bond wire, output pads and loads, supplies, reference, clock
+* fixture: photodiode and bond wire, output pads and loads, supplies, reference
 
 * ramp settings; the defaults hold every supply at its level from t = 0
 .param t_vcc=0 t_logic=0 t_iref=0 t_ramp=1n
@@ -23,9 +23,3 @@ rlp outp vcc 50 noisy=0
 rln outn vcc 50 noisy=0
 cpadp outp 0 100f
 cpadn outn 0 100f
-
-* trim clock: 500 MHz through 50 ohm, 20 ps edges
-.param t_clk=0
-vclk clk_src 0 pulse(0 {vdd_logic} {t_clk} 20p 20p 980p 2n)
-rclk clk_src clk 50
-cclk clk 0 5f
