@@ -15,16 +15,13 @@ vrst rst_src 0 pwl(0 0 12n 0 12.02n {vdd_logic})
 rrst rst_src rst_n 50
 crst rst_n 0 5f
 
-* trim clock, 500 MHz
-* The clock reaches only the RTL, so it is made in the event-driven domain. An analog pulse
-* through 50 ohm gave the same code and offsets, but ngspice restarts its time step at each of
-* the pulse's four corners a period, which cost half of the run.
-vclock clock_control 0 0
-aclock clock_control d_clk clock
-.model clock d_osc(cntl_array=[0 1] freq_array=[5e8 5e8] duty_cycle=0.5 init_phase=180 rise_delay=20p fall_delay=20p)
+* trim clock, 500 MHz through 50 ohm with 20 ps edges
+vclk clk_src 0 pulse(0 {vdd_logic} 0 20p 20p 980p 2n)
+rclk clk_src clk 50
+cclk clk 0 5f
 
 * trim logic in Icarus
-aadc [dec rst_n] [d_dec d_rst_n] to_logic
+aadc [dec rst_n clk] [d_dec d_rst_n d_clk] to_logic
 .model to_logic adc_bridge(in_low={vdd_logic/2} in_high={vdd_logic/2} rise_delay=10p fall_delay=10p)
 asar [d_dec d_rst_n d_clk] [d_done d_strobe d_code5 d_code4 d_code3 d_code2 d_code1 d_code0] sar
 .model sar d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trim_sar.vvp"] delay=10p
