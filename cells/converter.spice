@@ -57,8 +57,12 @@ xq4d cn cbase cb gnd npn13G2 Nx=1
 * headroom is too small for the multiplier, which then starves and leaves the base about 0.08 V
 * below VCC, still inside the pair's Vbc budget. Its current (up to about 0.8 mA at ff_hot) comes
 * out of the pair's tail.
+* A diode from the base line to the multiplier's collector keeps the multiplier at about 0.7 Vbe
+* of Vce. With its collector on the base line it saw the whole 1.7 Vbe, 1.51 V at ss_cold with
+* 2.625 V and 1.56 V while VCC ramped at ff_cold.
 xrcb vcc cbase gnd rppd w=1u l=1.6u   $ 0.6 k
-xqm cbase bm tail gnd npn13G2 Nx=1
+xqd cbase cbase mc gnd npn13G2 Nx=1
+xqm mc bm tail gnd npn13G2 Nx=1
 xrma cbase bm gnd rppd w=1u l=32u   $ 8.4 k
 xrmb bm tail gnd rppd w=1u l=46u   $ 11.9 k
 xccb cbase gnd cap_cmim w=20u l=20u   $ 600 fF, AC ground for the bases

@@ -122,7 +122,7 @@ for index, kind in enumerate(ROW):
 # cascode row above the pair, ABBA twice between dummies, then the multiplier of the cascode base
 # The row sits half a pitch off the pair's, so that its dummies reach the ground track between
 # the pair's cells.
-CASCODE_ROW = ["dummy", "c", "d", "d", "c", "c", "d", "d", "c", "dummy", "qm"]
+CASCODE_ROW = ["dummy", "c", "d", "d", "c", "c", "d", "d", "c", "dummy", "qm", "qd"]
 CASCODES = {"c": ("cp", "ca"), "d": ("cn", "cb")}  # collector, emitter
 cascode_left = CENTER - 4.5 * PITCH + PITCH / 2
 for index, kind in enumerate(CASCODE_ROW):
@@ -139,15 +139,27 @@ for index, kind in enumerate(CASCODE_ROW):
         vline(M1, x - 0.5, tap("mid", "cbase", x - 0.5, 0), y - 1.05, 0.4)
         via(x + 0.5, y, 1, 2)
         vline(M3, x + 0.5, tap("mid", emitter, x + 0.5, 2), y, 0.4)
-    else:
-        # turned like the followers: base up, collector down to cbase, emitter down to the tail
+    elif kind == "qm":
+        # turned like the followers: base up, collector down to the diode's emitter on Metal3,
+        # emitter down to the tail
         place(npn.cell_index(), x, y, 2)
-        vline(M1, x + 0.5, tap("mid", "cbase", x + 0.5, 0), y - 1.05, 0.4)
+        vline(M1, x + 0.5, y - 2.0, y - 1.05, 0.4)
+        via(x + 0.5, y - 2.0, 0, 2)
+        hline(M3, x + 0.3, x + PITCH + 0.7, y - 2.0, 0.4)
         via(x - 0.5, y, 1, 2)
         vline(M3, x - 0.5, tap("low", "tail", x - 0.5, 2), y, 0.4)
         emitter_xs.append(x - 0.5)
         multiplier_x = x
         vline(M1, x - 0.5, y + 1.05, y + 2.0, 0.4)
+    else:
+        # the diode above the multiplier: collector and base joined beside the emitter, down to
+        # cbase, emitter down to the multiplier's collector on Metal3
+        place(npn.cell_index(), x, y)
+        box(M1, x + 0.56, y - 1.2, x + 0.96, y + 1.2)
+        vline(M1, x - 0.5, tap("mid", "cbase", x - 0.5, 0), y - 1.05, 0.4)
+        via(x + 0.5, y, 1, 2)
+        vline(M3, x + 0.5, y - 2.0, y, 0.4)
+        diode_x = x
 
 # multiplier resistors, lying right of the cascode row: rmb from bm to the tail, rma from bm to
 # cbase, and rcb from cbase up to vcc
@@ -157,7 +169,7 @@ def lying(x, y, width, length):
     return (x - 0.28, y), (x + length + 0.28, y)
 
 
-RES_LEFT = multiplier_x + 6.0
+RES_LEFT = diode_x + 6.0
 (rmb_left, rmb_right) = lying(RES_LEFT, CASCODE_Y, 1.0, 46.0)
 (rma_left, rma_right) = lying(RES_LEFT, CASCODE_Y + 2.6, 1.0, 32.0)
 for head in (rmb_left, rmb_right, rma_left, rma_right):
