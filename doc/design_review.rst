@@ -246,8 +246,11 @@ and waveforms, with short simulations on a copy, and CI was repeated on a clean 
        with the thermal nodes held, the flatness row judged only a sag, and the droop row clipped
        a rise.
      - high
-     - The thermal gain is cut at its source in the converter and the buffer (see the notes on
-       their self-heating).
+     - The converter's pair is cascoded and keeps about 0.55 V of Vce, at eight units a side, and
+       the buffer's pair runs at half the current density with its cascode base lower (see the
+       note on the self-heating tail). The shelf fell from 2.52 to about 1.15 dB at ff_cold, so
+       the peaking row is met again; flatness and the step rows still miss at tt and the fast
+       corners.
      - ``peaking`` (the larger of the held AC peak and the self-heated DC slope),
        ``lowfreq_flatness`` (two-sided, 0.5 dB), ``lowfreq_droop`` (a magnitude), ``step_creep``
        and ``step_residue`` (5 % of the step) at every corner.
@@ -264,8 +267,11 @@ and waveforms, with short simulations on a copy, and CI was repeated on a clean 
      - CI took 204 CPU-minutes on a clean clone on a slower machine, so a 2-core machine of that
        speed would need about 100 minutes before any mode is added.
      - high
-     - The largest testbenches are cut where their time went (see the note on CI cost), without
-       dropping a row, corner, sample or fault; the stress rows share their supply conditions.
+     - Where the time goes was measured (see the note on CI cost). The stress rows now share
+       their supply conditions (10 runs instead of 15), trim_drift simulates each operating point
+       once, and the model's RF-length fault reruns one corner. The trim and system transients
+       are held by the clock's corners and the device evaluation, and no cheaper setting that was
+       tried kept their figures and finished every run, so CI stays well above 90 CPU-minutes.
      - The README's CI table, with the processor named.
    * - R28
      - Above 0.5 mApp the chain breaks Vce (1.523 V at 1 mApp, ff_hot) and closes its eye (60 %
@@ -293,8 +299,9 @@ and waveforms, with short simulations on a copy, and CI was repeated on a clean 
        limit at ff_hot, the buffer's rsil resistors up to 1.95 times their contacts' limit, and
        the drawn blocks' supply, ground and tail tracks several times the metal limits.
      - low
-     - RL1 and its replica widened to 2 um. The buffer's resistors and the drawn wires are listed
-       in doc/notes/resistor-and-wire-current.md, with what is still open in signoff/pending.
+     - RL1 and its replica widened to 2 um, the buffer's back terminations to 10 um and its
+       emitter resistor to 8 um. The drawn wires are listed in
+       doc/notes/resistor-and-wire-current.md and stay open in signoff/pending.
      - ``resistor_current`` (stress testbench, 2.625 V, ff_hot); the note's hand check of the
        drawn wires.
    * - R32
