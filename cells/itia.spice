@@ -67,8 +67,12 @@ xrfa fb in gnd rppd w=0.5u l=2u   $ 290 ohm for four, sets the transimpedance
 xrfb fb in gnd rppd w=0.5u l=2u
 xrfc fb in gnd rppd w=0.5u l=2u
 xrfd fb in gnd rppd w=0.5u l=2u
+* A small capacitor across RF adds a lead to the loop and damps the peak near 12 GHz at tt and the
+* fast corners, which closed the eye by overshoot. Together with Q5's Cbc it puts the feedback pole
+* near 30 GHz. A larger one costs the bandwidth at ss_hot.
+xcf in fb cap_cmim w=1.4u l=1.4u   $ 3.2 fF
 
-* replica, a full copy of the stage without the tap bypass
+* replica, a full copy of the stage without the tap bypass or the feedback capacitor
 * Each replica device is four separate units like its counterpart, so that it averages four
 * mismatch draws. With one unit for every four, its Vbe spread set most of the untrimmed offset.
 xr1a c1r inr gnd gnd npn13G2 Nx=1   $ four units as Q1

@@ -288,6 +288,19 @@ for left, bottom, side, (top_net, top_channel), (bottom_net, bottom_channel) in 
     else:
         vline(TM1, strap_x, plate.top - 1.0, strap_y + 0.82, 1.64)
 
+# feedback capacitor below channel z, its bottom plate on FB and its top plate strapped on
+# TopMetal1 up to IN in channel a, at the x of an RF bar whose via stacks both ends share
+CF_SIDE = 1.4
+cf_x = FEEDBACK_CENTER - 0.5 * FEEDBACK_PITCH
+cf_left, cf_bottom = cf_x - CF_SIDE / 2, last_track("z") - 4.0
+place(pcell("cmim", w=f"{CF_SIDE:g}u", l=f"{CF_SIDE:g}u"), cf_left, cf_bottom)
+cf_edge = cf_bottom + CF_SIDE + 0.3
+vline(M4, cf_x, tap("z", "fb", cf_x, 3), cf_edge, 0.6)
+via(cf_x, cf_edge, 3, 4)
+cf_strap_y = tap("a", "in", cf_x, 4)
+place(via_m5_tm1, cf_x, cf_strap_y)
+vline(TM1, cf_x, cf_bottom + 0.07, cf_strap_y + 0.82, 1.64)
+
 # links between channels on Metal4
 # Those across the input row keep 0.8 um off the second row's cell centres, where its
 # emitter stubs come down on Metal3.
