@@ -13,10 +13,10 @@ xcfd reff gnd cap_cmim w=51.6u l=51.6u
 
 * loads
 * The shared resistor adds common-mode drop only, so the collectors sit about
-* 0.67 H below VCC while the differential load stays at 46 ohm.
-xrcm vcc top gnd rppd w=20u l=2.65u   $ 38 ohm shared, rppd for its flat temperature coefficient
-xrlp top cp gnd rppd w=10u l=1.56u   $ 46 ohm, gain against the collector pole
-xrln top cn gnd rppd w=10u l=1.56u
+* 0.67 H below VCC while the differential load stays at 37 ohm.
+xrcm vcc top gnd rppd w=20u l=2.93u   $ 42 ohm shared, rppd for its flat temperature coefficient
+xrlp top cp gnd rppd w=10u l=1.255u   $ 37 ohm, gain against the collector pole
+xrln top cn gnd rppd w=10u l=1.255u
 
 * pair, T side leads to cp through its cascodes
 * Eight one-emitter units a side, each its own instance for matching and for the kit's drawable

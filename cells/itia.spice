@@ -70,7 +70,7 @@ xrfd fb in gnd rppd w=0.5u l=2u
 * A small capacitor across RF adds a lead to the loop and damps the peak near 12 GHz at tt and the
 * fast corners, which closed the eye by overshoot. Together with Q5's Cbc it puts the feedback pole
 * near 30 GHz. A larger one costs the bandwidth at ss_hot.
-xcf in fb cap_cmim w=1.4u l=1.4u   $ 3.2 fF
+xcf in fb cap_cmim w=1.8u l=1.8u   $ 5.2 fF
 
 * replica, a full copy of the stage without the tap bypass or the feedback capacitor
 * Each replica device is four separate units like its counterpart, so that it averages four

@@ -187,7 +187,7 @@ def terminal(x, y, width):
 # load row
 # Each load is drawn as bars 5 um wide, the two collector loads interdigitated and the shared
 # load split round them.
-LOADS = {"rcm": (2.65, "top", "vcc"), "rlp": (1.56, "cp", "top"), "rln": (1.56, "cn", "top")}
+LOADS = {"rcm": (2.93, "top", "vcc"), "rlp": (1.255, "cp", "top"), "rln": (1.255, "cn", "top")}
 LOAD_ROW = ["rcm", "rlp", "rln", "rcm", "rcm", "rln", "rlp", "rcm"]
 BAR = 5.0
 for index, kind in enumerate(LOAD_ROW):

@@ -290,7 +290,7 @@ for left, bottom, side, (top_net, top_channel), (bottom_net, bottom_channel) in 
 
 # feedback capacitor below channel z, its bottom plate on FB and its top plate strapped on
 # TopMetal1 up to IN in channel a, at the x of an RF bar whose via stacks both ends share
-CF_SIDE = 1.4
+CF_SIDE = 1.8
 cf_x = FEEDBACK_CENTER - 0.5 * FEEDBACK_PITCH
 cf_left, cf_bottom = cf_x - CF_SIDE / 2, last_track("z") - 4.0
 place(pcell("cmim", w=f"{CF_SIDE:g}u", l=f"{CF_SIDE:g}u"), cf_left, cf_bottom)
