@@ -33,23 +33,29 @@ alone sets the spread there (±6.8 ps, against ±4.0 ps from 1 to 15 GHz).
 
 ## Fix
 
-A 1.4 um MIM capacitor (3.2 fF) now sits across RF, from IN to FB, below the feedback resistors.
-It adds a lead to the loop, so the stage peaks less and its delay rises less. The replica has none,
-as it has no tap bypass, because it carries no signal.
+A 1.8 um MIM capacitor (5.2 fF) now sits across RF, from IN to FB, below the feedback resistors,
+and its top plate is strapped up to IN on TopMetal1. It adds a lead to the loop, so the stage peaks
+less and its delay rises less. The replica has none, as it has no tap bypass, because it carries
+no signal. The capacitor costs bandwidth at ss_hot, which the converter wins back with a 37 ohm
+load in place of 46 ohm (the shared resistor goes from 38 to 42 ohm, so that the collectors stay
+within 5 mV of where they were).
 
-The ac testbench on the extracted netlist before the capacitor, with an ideal capacitor across RF
-in a copy of the run, gave these figures:
+We chose the pair from these ac testbench runs on the extracted netlist before the change, with
+ideal capacitors across RF and the converter's load bars edited in copies of the run:
 
-| Across RF | tt peaking (dB) | tt delay spread (ps) | ss_hot bandwidth (GHz) | ss_hot delay spread (ps) |
-|---|---|---|---|---|
-| nothing | 1.18 | 5.89 | 16.77 | 7.23 |
-| 3 fF | 0.82 | 4.99 | 16.19 | 6.30 |
-| 6 fF | 0.53 | 4.17 | 15.61 | 5.46 |
+| Across RF | Converter load (ohm) | tt peaking (dB) | tt delay spread (ps) | ss_hot bandwidth (GHz) | ss_hot delay spread (ps) |
+|---|---|---|---|---|---|
+| nothing | 46 | 1.18 | 5.89 | 16.77 | 7.23 |
+| 3 fF | 46 | 0.82 | 4.99 | 16.19 | 6.30 |
+| 6 fF | 46 | 0.53 | 4.17 | 15.61 | 5.46 |
+| 4 fF | 37 | 0.90 | 4.96 | 16.53 | 6.35 |
+| 6 fF | 37 | 0.69 | 4.42 | 16.15 | 5.79 |
 
-A fifth Q5 unit acts like 3 fF with more current in Q6, and a smaller tap bypass (0.4 pF) like
-about 1 fF. A lower converter load (37 ohm) gives 0.5 GHz at ss_hot but raises the delay spread by
-0.3 ps, because the converter's own pole is what flattens the delay. We kept 3 fF, so that ss_hot
-keeps more than 16 GHz.
+The converter's own pole flattens the delay, so a lower load alone raises the delay spread (by
+0.3 ps at tt for 37 ohm), but it buys bandwidth at ss_hot for less delay than a smaller capacitor
+would. A fifth Q5 unit acts like 3 fF with more current in Q6, and a smaller tap bypass (0.4 pF)
+like about 1 fF. The drawn capacitor and its strap add some capacitance on IN, so the extracted
+stage lands about 0.15 GHz below the ideal one at ss_hot.
 
 ## What was tried against the doublets
 
