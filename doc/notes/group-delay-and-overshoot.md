@@ -57,6 +57,23 @@ would. A fifth Q5 unit acts like 3 fF with more current in Q6, and a smaller tap
 like about 1 fF. The drawn capacitor and its strap add some capacitance on IN, so the extracted
 stage lands about 0.15 GHz below the ideal one at ss_hot.
 
+## Result
+
+With the drawn capacitor and the 37 ohm load, the ac and system testbenches (input stage and
+converter extracted, signoff sim runs on this commit's netlist) gave:
+
+| Corner | Peaking (dB) | Bandwidth (GHz) | Delay spread (ps) | Eye (%) |
+|---|---|---|---|---|
+| tt | 0.75 | 20.7 | 4.62 | 96.3 |
+| ss_cold | 0.58 | 17.0 | 4.83 | 94.8 |
+| ss_hot | 0.74 | 16.1 | 5.87 | 94.2 |
+| ff_cold | 1.15 | 26.7 | 6.89 | 88.2 |
+| ff_hot | 0.96 | 24.5 | 4.84 | 85.9 |
+
+The delay row still misses at ss_hot, from the rise above 1 GHz, and at ff_cold, where the
+doublets below set it. At ff_cold the peaking row reads the self-heated DC slope (1.15 dB), not
+the held AC peak.
+
 ## What was tried against the doublets
 
 A series 2 kohm and 250 fF across the buffer's emitter resistor lifts the buffer's gain by the
