@@ -89,10 +89,31 @@ self-heating), whose temperature limiting receives NaN during the operating poin
 that was read ("The temperature limiting function received NaN"). The trim testbench keeps gear at reltol 1e-4,
 which passed all 51 runs in the CI run of R27.
 
+## Later cuts and tries
+
+Three cuts were kept. The rows lv_terminals, collector_emitter and collector_emitter_low_supply
+each ran the stress testbench under their own supply condition, and signoff took a corner's own
+supply and the same supply named by `at` for two conditions, so 5 of the 15 runs repeated
+another. lv_terminals now names both supply ends, and the stress testbench runs 10 times. The
+RF-length fault on the model reran the model testbench at five corners; it now fails a copy of
+model_own_bandwidth held at ss_hot alone (model_own_bandwidth_slow), the corner where the chain
+has the least bandwidth, and reruns one. The fixture no longer carries the trim clock, which
+only the trim and system testbenches use, so the others lose its breakpoints (the stress
+testbench took 122.5 s at ff_hot with it and 122.0 s without).
+
+The trim clock was also made in the event-driven domain (an XSPICE d_osc into the RTL), since
+it reaches nothing analog. At tt the trim run took 29.3 s instead of 57.8 s, and 19.9 s at the
+default reltol, with code 31 and the offset within 0.4 µV, and the system run 166 s instead of
+256 s with the eye within 0.01 points. Over 10 mismatch samples at each of ff_hot and ss_cold,
+though, 11 of 20 runs stopped with "time reversal in Icarus Shim VPI": the oscillator's events
+drive Icarus ahead of the analog time, and ngspice then steps back after a rejected time point,
+which Icarus cannot follow. An adc_bridge on an analog clock only hands Icarus the times of
+accepted points. The analog clock through 50 ohm was kept.
+
 ## What is left
 
-With the cut, the six testbenches come to about 173 CPU-minutes and the whole CI to about 200, far
-above 90. Nothing was dropped and no figure moved. The time of the trim, system and stress runs is
+With these cuts the whole CI came to about 170 CPU-minutes in a full run on the merged circuit
+(see the README's CI table for the last clean-clone run), far above 90. Nothing was dropped and no figure moved. The time of the trim, system and stress runs is
 set by the clock and data edges, which the specification requires to be real, and by the cost of
 evaluating the devices at each iteration. dac_reach and trim_drift are chains of operating points
 that only gmin stepping from scratch reaches, and each costs 230 to 400 iterations. The cheaper
