@@ -1,6 +1,6 @@
 # cleaneye-tia datasheet
 
-cleaneye-tia is the receive front end of one 25 Gb/s NRZ optical lane in IHP SG13G2. It turns the current of an external photodiode into a differential CML signal into 50 Ω per side, with 52.8 dBΩ of transimpedance and 23.9 GHz of bandwidth at the typical corner. The input stage is the InP HBT shunt-feedback stage of Nosal's "60 GHz Bandwidth InP HBT Transimpedance Amplifiers for Optical Link Applications" (Section III, Input Stage Design), carried to npn13G2 at 2.5 V. At start-up, with the photodiode dark, a successive-approximation search trims the output offset through a 6-bit DAC, judged by a latched comparator on the outputs.
+cleaneye-tia is the receive front end of one 25 Gb/s NRZ optical lane in IHP SG13G2. It turns the current of an external photodiode into a differential CML signal into 50 Ω per side, with 54.0 dBΩ of transimpedance and 20.7 GHz of bandwidth at the typical corner. The input stage is the InP HBT shunt-feedback stage of Nosal's "60 GHz Bandwidth InP HBT Transimpedance Amplifiers for Optical Link Applications" (Section III, Input Stage Design), carried to npn13G2 at 2.5 V. At start-up, with the photodiode dark, a successive-approximation search trims the output offset through a 6-bit DAC, judged by a latched comparator on the outputs.
 
 The IP is delivered as the SPICE subcircuit `tia` (cells/), the drawn core (layout/), the trim logic `trim_sar` in SystemVerilog (rtl/) and a real-number model of the chain (model/).
 
@@ -17,7 +17,7 @@ The IP is delivered as the SPICE subcircuit `tia` (cells/), the drawn core (layo
 | Block | Function |
 |---|---|
 | itia | shunt-feedback input stage (cascode and common-emitter halves, emitter-follower feedback, feedforward transistor across RF) and its full-scale DC replica |
-| converter | npn pair between the gain node T and the replica level through a 100 Ω, 16 pF filter |
+| converter | cascoded npn pair between the gain node T and the replica level through a 100 Ω, 16 pF filter |
 | buffer | cascode CML pair with on-chip 50 Ω back terminations |
 | dac | 6-bit differential current steering into the converter's collectors |
 | comparator | four-stage npn preamplifier, level shift, StrongARM latch and set-reset latch |
@@ -26,12 +26,12 @@ The IP is delivered as the SPICE subcircuit `tia` (cells/), the drawn core (layo
 
 ## Pins
 
-The levels are those of the typical corner (2.5 V, 27 °C), dark and with the DAC at code 100000, from the stress testbench of the CI run named below. The ranges cover the five corners (the output common mode from the buffer testbench).
+The levels are those of the typical corner (2.5 V, 27 °C), dark and with the DAC at code 100000, from the levels testbench of the CI run named below. The ranges cover the five corners.
 
 | Pin | Block | Direction | Level | Use |
 |---|---|---|---|---|
-| IN | tia | in | 0.845 V (0.789 to 0.873 V) | photodiode anode; photocurrent flows in |
-| OUTP, OUTN | tia | out | 2.336 V common mode (0.13 to 0.18 V below VCC) | CML outputs into 50 Ω to VCC; light makes OUTP − OUTN positive |
+| IN | tia | in | 0.845 V (0.790 to 0.872 V) | photodiode anode; photocurrent flows in |
+| OUTP, OUTN | tia | out | 2.332 V common mode (0.14 to 0.20 V below VCC) | CML outputs into 50 Ω to VCC; light makes OUTP − OUTN positive |
 | VCC | tia | supply | 2.375 to 2.625 V | analog supply |
 | GND | tia | supply | 0 V | common ground |
 | VDD_LOGIC | tia, trim_sar | supply | 1.08 to 1.32 V | comparator latch, logic, kit buffer cells |
@@ -80,51 +80,60 @@ The table holds every row of the specification and every row the project adds, a
 <!-- rows: written by make datasheet -->
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Netlist | Testbench |
 |---|---|---|---|---|---|---|---|---|
-| transimpedance | ≥ 48 dBohm | 52.84 | 50.64 | 51.47 | 54.57 | 54.17 | schematic (converter, itia extracted) | ac |
-| bandwidth | ≥ 15 GHz | 23.89 | 19.94 | 18.5 | 30.94 | 27.93 | schematic (converter, itia extracted) | ac |
-| peaking | ≤ 2 dB | 1.176 | 1.008 | 1.078 | 1.284 | 1.393 | schematic (converter, itia extracted) | ac |
-| input_noise | ≤ 3 uA | 1.819 | 1.719 | 2.007 | 1.651 | 2.031 | schematic (converter, itia extracted) | noise |
-| offset_trimmed | ≤ 8 mV | 1.736 | 1.971 | 3.192 | 2.796 | 3.477 | schematic (converter, itia extracted) | trim, 10 samples |
-| eye_opening | ≥ 70 % | 82.52 | 95.71 | 96.67 | 85.83 | 83.3 | schematic (converter, itia extracted) | system |
-| power | ≤ 110 mW | 97.55 | – | – | – | – | schematic (converter, itia extracted) | system |
-| offset_untrimmed | reported | 27.88 | 16.98 | 23.57 | 36.32 | 43.02 | schematic (converter, itia extracted) | trim, 10 samples |
-| bandwidth_stretch | ≥ 20 GHz (stretch) | 23.89 | 19.94 | 18.5 | 30.94 | 27.93 | schematic (converter, itia extracted) | ac |
-| input_noise_stretch | ≤ 2 uA (stretch) | 1.819 | 1.719 | 2.007 | 1.651 | 2.031 | schematic (converter, itia extracted) | noise |
+| transimpedance | ≥ 48 dBohm | 53.96 | 51.9 | 52.08 | 55.88 | 54.82 | schematic (converter, itia extracted) | ac |
+| bandwidth | ≥ 15 GHz | 20.68 | 17.01 | 16.1 | 26.73 | 24.53 | schematic (converter, itia extracted) | ac |
+| peaking | ≤ 2 dB | 0.7483 | 0.5794 | 0.7351 | 1.155 | 0.9597 | schematic (converter, itia extracted) | ac |
+| input_noise | ≤ 3 uA | 1.693 | 1.555 | 1.839 | 1.575 | 1.936 | schematic (converter, itia extracted) | noise |
+| offset_trimmed | ≤ 8 mV | 2.263 | 1.764 | 2.588 | 2.332 | 3.131 | schematic (converter, itia extracted) | trim, 10 samples |
+| eye_opening | ≥ 70 % | 96.23 | 94.82 | 94.99 | 88.15 | 85.9 | schematic (converter, itia extracted) | system |
+| power | ≤ 110 mW | 98.8 | – | – | – | – | schematic (converter, itia extracted) | system |
+| offset_untrimmed | reported | 15.18 | 9.742 | 14.17 | 17.85 | 22.47 | schematic (converter, itia extracted) | trim, 10 samples |
+| bandwidth_stretch | ≥ 20 GHz (stretch) | 20.68 | 17.01 | 16.1 | 26.73 | 24.53 | schematic (converter, itia extracted) | ac |
+| input_noise_stretch | ≤ 2 uA (stretch) | 1.693 | 1.555 | 1.839 | 1.575 | 1.936 | schematic (converter, itia extracted) | noise |
 | function_typical | ≤ 0 | 0 | – | – | – | – | schematic (converter, itia extracted) | system |
 | function | ≤ 0 | 0 | 0 | 0 | 0 | 0 | schematic (converter, itia extracted) | system |
-| loop_stability | ≥ 45 deg | 57.55 | 58.75 | 59.91 | 56.16 | 56.67 | schematic (converter, itia extracted) | stab |
-| collector_emitter | ≤ 1.5 V | 1.42 | 1.436 | 1.461 | 1.424 | 1.495 | schematic (converter, itia extracted) | stress, vdd=2.625 |
-| model_bandwidth | ≤ 10 % | 5.406 | 5.47 | 6.11 | 3.265 | 4.468 | model, fitted on schematic (converter, itia extracted) | model |
+| loop_stability | ≥ 45 deg | 63.12 | 64.54 | 65.05 | 61.89 | 61.73 | schematic (converter, itia extracted) | stab |
+| collector_emitter | ≤ 1.5 V | 1.334 | 1.371 | 1.317 | 1.335 | 1.279 | schematic (converter, itia extracted) | stress, vdd=2.625 |
+| model_bandwidth | ≤ 10 % | 0.5963 | 0.5105 | 0.2284 | 1.109 | 1.096 | model, fitted on schematic (converter, itia extracted) | model |
 | logic_bench | ≤ 0 | 0 | – | – | – | – | RTL in Icarus, model fitted on schematic (converter, itia extracted) | logic |
 | logic_reset | ≤ 0 | 0 | – | – | – | – | RTL in Icarus, model fitted on schematic (converter, itia extracted) | logic |
 | flow_routing | ≤ 0 | 0 | – | – | – | – | trim_sar routed by OpenROAD | flow |
 | flow_setup | ≥ 0 ns | 0.1456 | – | – | – | – | trim_sar routed by OpenROAD | flow |
 | flow_hold | ≥ 0 ns | 0.1252 | – | – | – | – | trim_sar routed by OpenROAD | flow |
-| collector_emitter_low_supply | ≤ 1.5 V | 1.283 | 1.313 | 1.297 | 1.284 | 1.328 | schematic (converter, itia extracted) | stress, vdd=2.375 |
-| lv_terminals | ≤ 1.32 V | 1.182 | 1.063 | 1.064 | 1.313 | 1.3 | schematic (converter, itia extracted) | stress |
-| lv_terminals_ramp | ≤ 1.32 V | – | – | – | 1.305 | 1.304 | schematic (converter, itia extracted) | ramp |
-| collector_emitter_ramp | ≤ 1.5 V | – | – | – | 1.58 | 1.369 | schematic (converter, itia extracted) | ramp |
-| startup_ringing | ≤ 1 mV | 0.2797 | 0.3904 | 0.2812 | 0.2861 | 0.2645 | schematic (converter, itia extracted) | startup |
+| collector_emitter_low_supply | ≤ 1.5 V | 1.264 | 1.297 | 1.246 | 1.265 | 1.212 | schematic (converter, itia extracted) | stress, vdd=2.375 |
+| lv_terminals | ≤ 1.32 V | 1.182 | 1.098 | 1.098 | 1.313 | 1.3 | schematic (converter, itia extracted) | stress, vdd=2.375, vdd=2.625 |
+| resistor_current | ≤ 1 | – | – | – | – | 0.8786 | schematic (converter, itia extracted) | stress, vdd=2.625 |
+| tap_window | ≥ 0.45 V, ≤ 0.75 V | 0.5775 | 0.4723 | 0.5538 | 0.6296 | 0.7108 | schematic (converter, itia extracted) | levels |
+| lv_terminals_ramp | ≤ 1.32 V | – | – | – | 1.306 | 1.304 | schematic (converter, itia extracted) | ramp |
+| collector_emitter_ramp | ≤ 1.5 V | – | – | – | 1.424 | 1.3 | schematic (converter, itia extracted) | ramp |
+| startup_ringing | ≤ 1 mV | 0.2432 | 0.303 | 0.209 | 0.3291 | 0.2324 | schematic (converter, itia extracted) | startup |
 | lv_terminals_strobing | ≤ 1.32 V | 1.144 | 1.067 | 1.044 | 1.283 | 1.281 | schematic | comparator |
-| dark_offset_typical | ≤ 8 mV | 1.937 | – | – | – | – | schematic (converter, itia extracted) | system |
-| offset_trimmed_typical | ≤ 8 mV | 1.932 | – | – | – | – | schematic (converter, itia extracted) | trim |
-| dark_offset | ≤ 8 mV | 1.937 | 1.627 | 1.355 | 2.446 | 1.851 | schematic (converter, itia extracted) | system |
+| dark_offset_typical | ≤ 8 mV | 1.862 | – | – | – | – | schematic (converter, itia extracted) | system |
+| offset_trimmed_typical | ≤ 8 mV | 1.863 | – | – | – | – | schematic (converter, itia extracted) | trim |
+| dark_offset | ≤ 8 mV | 1.862 | 1.545 | 1.302 | 0.04051 | 1.949 | schematic (converter, itia extracted) | system |
 | comparator_offset | ≤ 3.5 mV | 2.113 | – | – | – | – | schematic | comparator, 3sigma of 20 samples |
 | comparator_vbc | ≤ 0.4 V | 0.3249 | 0.3416 | 0.3451 | 0.306 | 0.309 | schematic | comparator |
-| dac_range | ≥ 100 mV | 151.2 | 108.9 | 146.6 | 161 | 187.7 | schematic (converter extracted) | dac_sweep |
-| itia_bandwidth | ≥ 30 GHz (stretch) | 30.99 | 24.18 | 22.27 | 61.16 | 41.04 | schematic (itia extracted) | itia_block |
-| converter_bandwidth | ≥ 40 GHz (stretch) | 32.52 | 29.23 | 28.25 | 36.9 | 36.53 | schematic (converter extracted) | converter_block |
-| buffer_bandwidth | ≥ 40 GHz (stretch) | 69.39 | 66.21 | 62.15 | 75.98 | 71.04 | schematic | buffer_block |
-| lowfreq_flatness | ≤ 1 dB | 0 | 0.0187 | 0.3495 | 0 | 0 | schematic (converter, itia extracted) | ac |
-| lowfreq_droop | ≤ 1 dB | – | – | 0 | – | – | schematic (converter, itia extracted) | droop |
-| trim_temperature_drift | ≤ 4.5 mV | – | 3.906 | – | 4.201 | – | schematic (converter, itia extracted) | trim_drift, 10 samples |
-| dac_reach | ≥ 6 mV | 42.31 | 30.28 | 40.48 | 42.01 | 46.09 | schematic (converter, itia extracted) | dac_reach, 3sigma of 50 samples |
-| model_own_bandwidth | ≥ 15 GHz | 22.6 | 18.85 | 17.37 | 29.93 | 26.69 | model, fitted on schematic (converter, itia extracted) | model |
+| dac_range | ≥ 100 mV | 141 | 103.8 | 134.6 | 150.4 | 171.4 | schematic (converter extracted) | dac_sweep |
+| itia_bandwidth | ≥ 30 GHz (stretch) | 29.23 | 22.41 | 20.95 | 58.97 | 40.54 | schematic (itia extracted) | itia_block |
+| converter_bandwidth | ≥ 40 GHz (stretch) | 32.44 | 27.49 | 27.1 | 37.65 | 37.7 | schematic (converter extracted) | converter_block |
+| buffer_bandwidth | ≥ 40 GHz (stretch) | 59.39 | 57.25 | 55.41 | 64.04 | 60.19 | schematic | buffer_block |
+| lowfreq_flatness | ≤ 0.5 dB | 0.7305 | 0.4941 | 0.2117 | 1.155 | 0.9259 | schematic (converter, itia extracted) | ac |
+| lowfreq_droop | ≤ 1 dB | – | – | 0.07099 | – | – | schematic (converter, itia extracted) | droop |
+| step_creep | ≤ 5 % | 8.367 | 5.848 | 2.804 | 12.79 | 10.39 | schematic (converter, itia extracted) | step |
+| step_residue | ≤ 5 % | 8.216 | 5.797 | 2.516 | 13.05 | 10.38 | schematic (converter, itia extracted) | step |
+| group_delay | ≤ 5 ps | 4.614 | 4.826 | 5.861 | 6.886 | 4.84 | schematic (converter, itia extracted) | ac |
+| eye_opening_margin | ≥ 85 % | 96.23 | 94.82 | 94.99 | 88.15 | 85.9 | schematic (converter, itia extracted) | system |
+| trim_temperature_drift | ≤ 4.5 mV | – | 2.512 | – | 3.916 | – | schematic (converter, itia extracted) | trim_drift, 10 samples |
+| dac_reach | ≥ 6 mV | 37.1 | 28.87 | 36.17 | 35.47 | 37.61 | schematic (converter, itia extracted) | dac_reach, 3sigma of 50 samples |
+| model_own_bandwidth | ≥ 15 GHz | 20.55 | 16.93 | 16.06 | 26.43 | 24.26 | model, fitted on schematic (converter, itia extracted) | model |
+| model_cursors | ≤ 3 % | 1.544 | 2.564 | 2.281 | 1.774 | 1.561 | model, fitted on schematic (converter, itia extracted) | model |
+| model_eye | reported | 85.87 | 96.71 | 98.16 | 91.25 | 88.86 | model, fitted on schematic (converter, itia extracted) | model |
+| model_own_bandwidth_slow | ≥ 15 GHz | – | – | 16.06 | – | – | model, fitted on schematic (converter, itia extracted) | model |
 <!-- end of rows -->
 
-Every binding row of the specification is met at every corner. One project row is missed and marked out of reach: `collector_emitter_ramp` holds the npn13G2 collector-emitter voltage to 1.5 V while the supplies ramp with IREF late, and the input stage's common-emitter pair reaches 1.58 V at ff_cold while VCC passes 1.70 V, where the stage has almost no headroom and the pair's collector sits within 0.1 V of VCC. It is met at ff_hot (1.37 V), and the steady state holds 1.5 V at every corner. A hand run of the same ramp over 1 µs at ff_cold, outside CI, gives 1.573 V with IREF absent and 1.499 V with IREF applied together with VCC. The stretch bandwidth of 20 GHz is missed at ss_cold and ss_hot and the stretch noise of 2 µA at ss_hot and ff_hot.
+Every binding row of the specification is met at every corner, and so is every row of the model, the logic and the flow. Five project rows are missed and stand in the pending list. The self-heating of the converter's and the buffer's pairs still lifts the gain below some tens of MHz, by 1.15 dB at ff_cold against the 0.5 dB that `lowfreq_flatness` allows, and a 100 µA step creeps by 12.8 % over 50 ns there (`step_creep`, `step_residue`, 5 %). The group delay spreads by ±5.9 ps at ss_hot and ±6.9 ps at ff_cold against ±5 ps (`group_delay`). The stretch bandwidth of 20 GHz is missed at ss_cold and ss_hot, the stretch noise of 2 µA is met at every corner, and the stretch allocations of the input stage and the converter are missed at some corners.
 
-Power at the other corners, from the same system testbench: 71.6 mW at ss_cold, 86.5 mW at ss_hot, 113.5 mW at ff_cold and 136.1 mW at ff_hot. The specification states power at the typical corner only.
+Power at the other corners, from the same system testbench: 72.4 mW at ss_cold, 88.7 mW at ss_hot, 114.6 mW at ff_cold and 138.4 mW at ff_hot. The specification states power at the typical corner only.
 
 ## Input range
 
@@ -143,7 +152,7 @@ Transimpedance of OUTP − OUTN against frequency (ac testbench, thermal nodes h
 
 ![transimpedance](transimpedance.png)
 
-Group delay of the same response. From 0.1 to 15 GHz it stays within ±4.9 ps of its middle at tt, ±5.5 ps at ss_cold, ±8.2 ps at ss_hot, ±5.0 ps at ff_cold and ±4.2 ps at ff_hot, so the ±5 ps allocation of the architecture is missed at the slow corners. At ss_hot most of that is a bump near 200 MHz, which lies near the replica filter's corner (100 Ω, 16 pF) and has not been traced further; from 1 to 15 GHz the spread is ±5.9 ps. The eyes below still open 82.5 % or more.
+Group delay of the same response. From 0.1 to 15 GHz it stays within ±4.6 ps of its middle at tt, ±4.8 ps at ss_cold, ±5.9 ps at ss_hot, ±6.9 ps at ff_cold and ±4.8 ps at ff_hot. Above 1 GHz the delay rises with the input stage's loop peaking, which the 5 fF capacitor across RF damps. Below 1 GHz two doublets near 200 to 300 MHz, from the comparator's input and from the converter's level shift, move the delay at 0.1 GHz by up to 13 ps, and they set the spread at ff_cold (see doc/notes/group-delay-and-overshoot.md).
 
 ![group delay](group-delay.png)
 
@@ -161,7 +170,19 @@ Output offset before and after trim over the ten mismatch samples of each corner
 
 ## Real-number model
 
-model/tia_model.sv models the chain as the photodiode network of equation (1) of the InP reference, the input stage as two poles and a zero, the converter and the buffer as one pole each, the DAC as a weight a bit, and the comparator as an offset and a decision. Its parameters are fitted at each corner by the model testbench from the chain's own responses (tools/model_bench.py, bench/model_chain.spice), and its bandwidth is read from its own swept-tone response in Icarus. The model's bandwidth lies 3.3 % to 6.1 % below the transistors' at every corner (row model_bandwidth), mostly because equation (1) takes the stage's input impedance as a constant. `make model-records` runs long records on the model: a PRBS31 eye of 65,036 bits at 100 µApp opens 95.7 % to 98.5 %, and after trim no offset inside the DAC's reach is left above 3.2 mV. These are the model's figures, not the transistors'. The model's eye is wider than the transistors' PRBS7 eye at tt and at the fast corners (82.5 % to 85.8 %). The model holds only what its poles fitted from 1 to 40 GHz hold, so it leaves out the response below 1 GHz, such as the group-delay bump near 200 MHz; which part closes the transistors' eye has not been traced. The records are in doc/model_records.md.
+model/tia_model.sv models the chain as the photodiode network of equation (1) of the InP reference, the input stage as two poles and a zero, the converter and the buffer as one pole each with a self-heating shelf after the converter, the DAC as a weight a bit, and the comparator as an offset and a decision. The model testbench fits its parameters at each corner from the chain's own responses, its AC sweep, its DC slope and a single-bit 100 µA pulse, on the same netlist as the other rows (doc/implementation.md). In the CI run its bandwidth lies within 0.2 % to 1.1 % of the transistors' (row model_bandwidth), and its pre-cursor, main cursor and first two post-cursors of the single-bit pulse lie within 1.5 % to 2.6 % of the transistors' main cursor (row model_cursors).
+
+The model's PRBS7 eye at 100 µApp, with the system testbench's bits and eye measurement, against the transistors':
+
+| Corner | Model (%) | Transistors (%) | Model less transistors (points) |
+|---|---|---|---|
+| tt | 85.9 | 96.2 | −10.4 |
+| ss_cold | 96.7 | 94.8 | +1.9 |
+| ss_hot | 98.2 | 95.0 | +3.2 |
+| ff_cold | 91.3 | 88.2 | +3.1 |
+| ff_hot | 88.9 | 85.9 | +3.0 |
+
+The pulses agree within a few percent of the main cursor at every corner, but the eye figure takes the phase of the widest opening in millivolts and divides by the swing there, so a small shift of that phase moves it by several points. `make model-records` runs long records on the model at each corner, a PRBS31 eye of 65,536 bits and the offset after trim over the DAC's whole reach (doc/model_records.md, which names its run). These are the model's figures, not the transistors'.
 
 ## Trim logic implementation
 
@@ -169,15 +190,15 @@ trim_sar goes through the kit's stock OpenROAD flow (flow/) at 500 MHz with the 
 
 ## Layout
 
-The input stage with its replica and the converter are drawn by klayout.db scripts (layout/itia.py, layout/converter.py). Both are DRC-clean and match their schematics in LVS.
+The input stage with its replica and the converter are drawn by klayout.db scripts (layout/itia.py, layout/converter.py). Both are DRC-clean and match their schematics in LVS. Their supply, ground, tail and load wires are still signal-width tracks that exceed the metals' current limits (doc/notes/resistor-and-wire-current.md).
 
-| Block | Area (µm²) | Matching |
-|---|---|---|
-| itia | 16,550 | stage and replica units in common-centroid npn and resistor rows, with dummies |
-| converter | 25,036 | pair drawn ABBA ABBA with dummies, loads interdigitated |
+| Block | Area (µm²) | Extracted wiring (fF) | Matching |
+|---|---|---|---|
+| itia | 16,674 | 378 | stage and replica units in common-centroid npn and resistor rows, the replica's units split between both ends, dummies at both ends |
+| converter | 44,408 | 445 | pair drawn ABBA four times and its cascodes ABBA twice, each row between dummies, loads interdigitated |
 
 ![input stage](itia-layout.png) ![converter](converter-layout.png)
 
 ## Runs
 
-The characteristics, pin levels and flow figures come from `bash .ci/run` on a clean clone of commit 3e92040, next to a read-only copy of the project's shared documents, with an empty HOME, on an 8-core machine on 2026-12-20. It ended SIGNOFF PASS for the two drawn blocks and SIGNOFF OPEN for the whole circuit, with only `collector_emitter_ramp` at ff_cold failing (recorded as out of reach), and every planted fault caught. The curves were drawn from the run of commit 7ba0ced, which wrote the same value in every row. The model records come from `make model-records`, whose commit is named in doc/model_records.md.
+The characteristics, pin levels, curves, areas and flow figures come from `bash .ci/run` on a clean clone of commit 0284c58, next to a read-only copy of the project's shared documents, with CI=true and an empty HOME, on an 8-core Intel Xeon @ 2.00GHz on 2026-12-20. It ended SIGNOFF PASS for the two drawn blocks and SIGNOFF OPEN for the whole circuit, with only the rows of the pending list failing, and every planted fault caught. The input-range figures come from the runs named in that section, and the model records from `make model-records`, whose commit is named in doc/model_records.md.

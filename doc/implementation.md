@@ -74,7 +74,11 @@ violations and the worst setup and hold slack from the flow's own reports.
 ## Layout
 
 Every npn13G2 of both blocks is the kit's one-emitter cell, and the schematics hold each device
-as separate Nx=1 instances. The peaking inductor and the DAC connect at labelled pins on metal.
+as separate Nx=1 instances. The input stage's units and its replica's share common-centroid npn
+and resistor rows with dummies at both ends; the tap resistors and the bias sinks sit beside the
+feedback resistors, and the 5 fF capacitor across RF below them. The converter's pair is drawn
+ABBA four times and its cascodes ABBA twice, each row between dummies, with the cascode base's
+multiplier and its diode at the end of the cascode row. The peaking inductor and the DAC connect at labelled pins on metal.
 The generated probe and thermal-hold files take the device names from the extraction, which
 `make` runs through `signoff extract`.
 
