@@ -284,7 +284,9 @@ and waveforms, with short simulations on a copy, and CI was repeated on a clean 
      - The eye at tt and the fast corners closed from overshoot (82.5 % at tt), and the group
        delay varied by up to +-8.2 ps to 15 GHz.
      - medium
-     - The response is damped at the fast corners without giving up the slow corners' bandwidth.
+     - A 5 fF capacitor across RF damps the input stage's loop, and a 37 ohm converter load wins
+       the slow corners' bandwidth back. The eye opens 85.9 % or more at every corner; the group
+       delay still misses at ss_hot and ff_cold, where doublets below 1 GHz add to it.
      - ``group_delay`` (+-5 ps from 0.1 to 15 GHz) and ``eye_opening_margin`` (85 %) at every
        corner.
    * - R30
