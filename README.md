@@ -50,7 +50,7 @@ ss_hot; the stretch noise of 2 µA is met at every corner.
 ## Open items
 
 Each open item stands in `signoff/pending` with its reason, and `make check` prints that list
-first. Five project rows are missed:
+first. Four project rows are missed:
 
 - `lowfreq_flatness`, `step_creep` and `step_residue`: the converter's and the buffer's pairs still
   heat with their signal, so the gain below some tens of MHz sits 1.15 dB above its 1 GHz value at
