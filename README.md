@@ -174,7 +174,8 @@ The tables above, the datasheet and doc/dc_levels.rst come from one CI run: `bas
 clean clone of commit 0284c58 next to a read-only copy of the project's shared documents, with
 CI=true and an empty HOME, on 2026-12-20. It ended SIGNOFF PASS for `signoff/itia.toml` and
 `signoff/converter.toml` and SIGNOFF OPEN for `signoff/tia.toml`, with only the rows of the pending
-list failing and every planted fault caught. Later commits change documents and the model records only.
+list failing and every planted fault caught. Later commits change documents, the wording of the
+pending list's reasons and the model records only.
 
 | Processor | Cores | Wall time | CPU time (`/usr/bin/time`, user + system) |
 |---|---|---|---|
