@@ -162,8 +162,8 @@ needed one, and its CI run was read for time. These cases came from that reading
        latch on a rail below VDD_LOGIC; the boundary buffers between rails 20 mV inside the logic
        supply and the DAC gate lines pulled off both rails. Later a capacitor from VCC to the
        converter's tail gate and one on the delta-Vbe stage's collector, for fast ramps. The input
-       stage's common-emitter pair still reaches 1.58 V at ff_cold with IREF late, as VCC passes
-       1.7 V; the row is marked out of reach.
+       stage's common-emitter pair still reached 1.58 V at ff_cold with IREF late, as VCC passed
+       1.7 V, until the tap resistors of R30.
      - ``startup_ringing``, ``collector_emitter_ramp``, ``comparator_vbc``,
        ``lv_terminals``, ``lv_terminals_ramp``, ``lv_terminals_strobing``.
    * - R19
