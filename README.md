@@ -151,9 +151,9 @@ fault is planted twice, once for the transistors' bandwidth and once for the mod
   at 0 V. Its level shift is a divider from each collector to a follower's emitter, so it passes
   DC as it passes 1 GHz.
 - The converter's pair is cascoded and keeps only about 0.55 V of Vce, with its cascode base on a
-  Vbe multiplier standing on the tail. Every npn13G2 heats with its own signal power (11.35 ns
-  for a unit as ngspice runs it), and a pair device whose power follows its signal current gains
-  in its own Vbe below some tens of MHz, which gave the chain a low-frequency shelf of up to
+  Vbe multiplier standing on the tail. Every npn13G2 heats with its own power, with a time
+  constant of 11.35 ns for a unit as ngspice runs it, so a pair device whose power follows its
+  signal current gains in its own Vbe below some tens of MHz, which gave the chain a low-frequency shelf of up to
   2.5 dB. The buffer's pair runs at half the current density for the same reason.
 - The feedback follower's collector drop and the converter's load drop track the headroom
   VCC - T, through a current (VCC - 2 Vbe)/R_H from the bias block. A fixed drop cannot stay below
