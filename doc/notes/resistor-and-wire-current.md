@@ -33,7 +33,8 @@ output switches fully at 0.5 mApp. The back terminations are now 10 µm wide (29
 model adds their area capacitance, about 33 fF at each output, and the buffer block testbench reads
 60.2 GHz at ff_hot and 57.3 GHz at ss_cold, where it read 71.0 and 66.2 GHz. The stress testbench at
 ff_hot and 2.625 V (input stage and converter extracted) then gives 0.896, on the converter's
-shared load bars, with the buffer's resistors below that.
+shared load bars, with the buffer's resistors below that, and 0.879 in the CI run of 0284c58,
+after the converter's load went to 37 ohm.
 
 The kit's resistor model, r3_cmc, prints warnings in most runs that the current density is
 greater than jmax and that V(i2,c) is greater than vmax. The kit leaves these at the model's
