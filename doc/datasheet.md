@@ -182,7 +182,7 @@ The model's PRBS7 eye at 100 µApp, with the system testbench's bits and eye mea
 | ff_cold | 91.3 | 88.2 | +3.1 |
 | ff_hot | 88.9 | 85.9 | +3.0 |
 
-The pulses agree within a few percent of the main cursor at every corner, but the eye figure takes the phase of the widest opening in millivolts and divides by the swing there, so a small shift of that phase moves it by several points. `make model-records` runs long records on the model at each corner, a PRBS31 eye of 65,536 bits and the offset after trim over the DAC's whole reach (doc/model_records.md, which names its run). These are the model's figures, not the transistors'.
+The pulses agree within a few percent of the main cursor at every corner, but the eye figure takes the phase of the widest opening in millivolts and divides by the swing there, so a small shift of that phase moves it by several points. `make model-records` runs long records on the model at each corner (doc/model_records.md, which names its run): a PRBS31 eye of 65,536 bits opens 86.2 % to 97.8 %, and after trim no offset inside the DAC's reach is left above 2.9 mV. These are the model's figures, not the transistors'.
 
 ## Trim logic implementation
 
