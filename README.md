@@ -183,7 +183,10 @@ pending list's reasons and the model records only.
 
 That is well above the 90 CPU-minutes that CI must stay within. The run before it, of commit
 3118386, took 142.3 CPU-minutes, but two of its four circuit faults stopped at a patch that no
-longer applied (mended in 0284c58), and it ended SIGNOFF FAIL. Each
+longer applied (mended in 0284c58), and it ended SIGNOFF FAIL. A rerun on a clean clone of
+b81cec4, which differs from 0284c58 only in documents and the model records, wrote the same value
+in every row with the same verdicts in 21 min 38 s and 159.7 CPU-minutes (9,499 s + 86 s), so
+runs on this machine spread by about 4 %. Each
 simulation runs on one thread, so the summed run time of a bench below is close to its CPU time.
 The flow runs OpenROAD on two threads. Run times are read from the file times of each run folder,
 and the last column is when the bench's last run ended, counted from the start of the first run
