@@ -63,7 +63,8 @@ first. Four project rows are missed:
 Two items are not built yet: the drawn blocks' supply, ground, tail and load wires exceed the
 metals' current limits several times over (doc/notes/resistor-and-wire-current.md), and CI takes
 about 150 CPU-minutes on this machine against the 90 it must stay within (doc/notes/ci-cost.md).
-The input range stops at 0.5 mApp until gain control lands (the datasheet's input range).
+The DC cancellation loop with its RSSI output and the gain control are not built yet, and stand in
+the list too; until they are, the input range stops at 0.5 mApp (the datasheet's input range).
 
 ## Building and checking
 
@@ -174,8 +175,8 @@ The tables above, the datasheet and doc/dc_levels.rst come from one CI run: `bas
 clean clone of commit 0284c58 next to a read-only copy of the project's shared documents, with
 CI=true and an empty HOME, on 2026-12-20. It ended SIGNOFF PASS for `signoff/itia.toml` and
 `signoff/converter.toml` and SIGNOFF OPEN for `signoff/tia.toml`, with only the rows of the pending
-list failing and every planted fault caught. Later commits change documents, the wording of the
-pending list's reasons and the model records only.
+list failing and every planted fault caught. Later commits change documents, the pending list's
+reasons and its entries for work not built yet, and the model records only.
 
 | Processor | Cores | Wall time | CPU time (`/usr/bin/time`, user + system) |
 |---|---|---|---|
