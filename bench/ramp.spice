@@ -3,8 +3,9 @@
 .include bench/fixture.spice
 .include cells/tia.spice
 
-* VCC first: VCC from 1 ns, VDD_LOGIC from 40 ns, IREF from 80 ns, each over 10 ns
-.param t_vcc=1n t_logic=40n t_iref=80n t_ramp=10n vcc_start=0 logic_start=0 iref_start=0
+* VCC first: VCC from 1 ns over 30 ns, the datasheet's shortest rise, then VDD_LOGIC from 40 ns
+* and IREF from 80 ns, each over 10 ns
+.param t_vcc=1n t_logic=40n t_iref=80n t_ramp=10n t_vcc_rise=30n vcc_start=0 logic_start=0 iref_start=0
 
 * the logic's outputs follow its own supply: mid code, strobe low
 xdut in outp outn vcc 0 vdd_logic iref code0 code1 code2 code3 code4 code5 strobe dec tia
@@ -19,8 +20,10 @@ iph 0 pdj dc 0
 cdec dec 0 2f
 
 .option method=gear reltol=1e-4
+
+* The fastest edges are the 10 ns ramps, so a 500 ps ceiling gives each at least 20 steps.
 .control
-tran 10p 120n 0 100p
+tran 10p 120n 0 500p
 .endc
 .include generated/probes_stress.spice
 
@@ -28,6 +31,6 @@ tran 10p 120n 0 100p
 alterparam t_vcc=40n
 alterparam t_logic=1n
 reset
-tran 10p 120n 0 100p
+tran 10p 120n 0 500p
 .endc
 .include generated/probes_stress.spice

@@ -3,7 +3,7 @@
 .include cells/tia.spice
 
 * the system testbench's ramp: every supply and IREF from 1 ns to 11 ns
-.param t_vcc=1n t_logic=1n t_iref=1n t_ramp=10n vcc_start=0 logic_start=0 iref_start=0
+.param t_vcc=1n t_logic=1n t_iref=1n t_ramp=10n t_vcc_rise=10n vcc_start=0 logic_start=0 iref_start=0
 
 * code lines follow the logic supply: mid code, strobe low
 xdut in outp outn vcc 0 vdd_logic iref code0 code1 code2 code3 code4 code5 strobe dec tia

@@ -5,7 +5,7 @@
 .include generated/prbs7_data.spice
 
 * supplies and reference ramp up together from 1 ns to 11 ns
-.param t_vcc=1n t_logic=1n t_iref=1n t_ramp=10n vcc_start=0 logic_start=0 iref_start=0
+.param t_vcc=1n t_logic=1n t_iref=1n t_ramp=10n t_vcc_rise=10n vcc_start=0 logic_start=0 iref_start=0
 
 xdut in outp outn vcc 0 vdd_logic iref code0 code1 code2 code3 code4 code5 strobe dec tia
 xdata 0 pdj prbs7_data

@@ -125,5 +125,6 @@ unless the row says otherwise.
 The largest Vce at 2.625 V sits on the input stage's feedback follower Q6 (its extracted unit X51)
 at every corner and at every code, 1.371 V at ss_cold the highest. Since the converter's pair was
 cascoded, the DAC's end codes no longer set the largest Vce. The tap drop stays inside its window
-at every corner, with 0.472 V at ss_cold the tightest. Power-up, with IREF well behind VCC, is held
-by the ramp testbench (``collector_emitter_ramp``, 1.424 V at ff_cold).
+at every corner, with 0.472 V at ss_cold the tightest. Power-up, with VCC rising to 2.625 V in 30 ns
+and IREF well behind it, is held by the ramp testbench at every corner (``collector_emitter_ramp``,
+1.442 V at ss_cold, on the replica's common-emitter device while IREF is still off).

@@ -295,7 +295,7 @@ and waveforms, with short simulations on a copy, and CI was repeated on a clean 
      - medium
      - A resistor from the tap to ground in place of the tap sink, which conducts as VCC rises,
        and 0.5 pF on the bias block's I_H copy. The tap window gained at both ends.
-     - ``collector_emitter_ramp``, met at ff_cold and ff_hot (doc/attempts/).
+     - ``collector_emitter_ramp`` (doc/attempts/).
    * - R31
      - No row checked current density. The input stage's RL1 bars carried 1.57 times the rppd
        limit at ff_hot, the buffer's rsil resistors up to 1.95 times their contacts' limit, and
@@ -314,3 +314,9 @@ and waveforms, with short simulations on a copy, and CI was repeated on a clean 
      - The table is written between markers by ``make datasheet``; the pending row was dropped;
        the crossed corners and the DC levels name the commit and run they came from.
      - Reading the documents.
+   * - R33
+     - A 10 ns VCC rise to 2.625 V put 1.61 V across the replica's feedback follower at ss_cold,
+       where the ramp row never ran.
+     - medium
+     - The datasheet names 30 ns as the shortest VCC rise.
+     - ``collector_emitter_ramp``, 2.625 V, every corner.

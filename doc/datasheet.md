@@ -47,7 +47,7 @@ Inside `tia` the code, strobe and decision lines cross between the logic and the
 
 ## Trim sequence
 
-Release RST_N only after VCC, VDD_LOGIC and IREF have settled, with the photodiode dark. The search then runs by itself and ends with DONE.
+Release RST_N only after VCC, VDD_LOGIC and IREF have settled, with the photodiode dark. VCC must take at least 30 ns to rise from 0 V to its level. A 10 ns rise to 2.625 V on slow devices at −10 °C fails, with 1.61 V across the replica's feedback follower. The search then runs by itself and ends with DONE.
 
 | Step | Clocks | Time at 500 MHz |
 |---|---|---|
@@ -143,6 +143,7 @@ This release takes at most 0.5 mApp of photocurrent (PRBS, average half of that)
 |---|---|
 | Photocurrent | 0 to 0.5 mApp, 0.25 mA average |
 | VCC | 2.375 to 2.625 V |
+| VCC rise from 0 V to its level | at least 30 ns |
 | VDD_LOGIC | 1.08 to 1.32 V |
 | Temperature | −10 to 100 °C |
 
@@ -201,4 +202,4 @@ The input stage with its replica and the converter are drawn by klayout.db scrip
 
 ## Runs
 
-The characteristics, pin levels, curves, areas and flow figures come from `bash .ci/run` on a clean clone of commit 0284c58, next to a read-only copy of the project's shared documents, with CI=true and an empty HOME, on an 8-core Intel Xeon @ 2.00GHz on 2026-12-20. It ended SIGNOFF PASS for the two drawn blocks and SIGNOFF OPEN for the whole circuit, with only the rows of the pending list failing, and every planted fault caught. The input-range figures come from the runs named in that section, and the model records from `make model-records`, whose commit is named in doc/model_records.md.
+The characteristics, pin levels, curves, areas and flow figures come from `bash .ci/run` on a clean clone of commit 0284c58, next to a read-only copy of the project's shared documents, with CI=true and an empty HOME, on an 8-core Intel Xeon @ 2.00GHz on 2026-12-20. It ended SIGNOFF PASS for the two drawn blocks and SIGNOFF OPEN for the whole circuit, with only the rows of the pending list failing, and every planted fault caught. The failing 10 ns rise of the trim sequence comes from `signoff sim signoff/tia.toml ramp --corner ss_cold --at vdd=2.625` on commit 594707a, whose ramp testbench raised VCC in 10 ns (input stage and converter extracted). The input-range figures come from the runs named in that section, and the model records from `make model-records`, whose commit is named in doc/model_records.md.
