@@ -62,7 +62,7 @@ first. Four project rows are missed:
 
 Two items are not built yet: the drawn blocks' supply, ground, tail and load wires exceed the
 metals' current limits several times over (doc/notes/resistor-and-wire-current.md), and CI takes
-about 150 CPU-minutes on this machine against the 90 it must stay within (doc/notes/ci-cost.md).
+150 to 185 CPU-minutes on this machine against the 90 it must stay within (doc/notes/ci-cost.md).
 The DC cancellation loop with its RSSI output and the gain control are not built yet, and stand in
 the list too; until they are, the input range stops at 0.5 mApp (the datasheet's input range).
 
@@ -172,51 +172,51 @@ fault is planted twice, once for the transistors' bandwidth and once for the mod
 ## CI time
 
 The tables above, the datasheet and doc/dc_levels.rst come from one CI run: `bash .ci/run` on a
-clean clone of commit 0284c58 next to a read-only copy of the project's shared documents, with
-CI=true and an empty HOME, on 2026-12-20. It ended SIGNOFF PASS for `signoff/itia.toml` and
+clean clone of commit edf4eb0 next to a read-only copy of the project's shared documents, with
+CI=true and an empty HOME, on 2026-12-21. It ended SIGNOFF PASS for `signoff/itia.toml` and
 `signoff/converter.toml` and SIGNOFF OPEN for `signoff/tia.toml`, with only the rows of the pending
-list failing and every planted fault caught. Later commits change documents, the pending list's
-reasons and its entries for work not built yet, and the model records only.
+list failing and every planted fault caught. Later commits change documents and the pending
+list's reasons only.
 
 | Processor | Cores | Wall time | CPU time (`/usr/bin/time`, user + system) |
 |---|---|---|---|
-| Intel(R) Xeon(R) Processor @ 2.00GHz | 8 | 21 min 9 s | 153.7 min (9,140 s + 83 s) |
+| Intel(R) Xeon(R) Processor @ 2.00GHz | 8 | 25 min 43 s | 185.0 min (11,008 s + 95 s) |
 
-That is well above the 90 CPU-minutes that CI must stay within. The run before it, of commit
-3118386, took 142.3 CPU-minutes, but two of its four circuit faults stopped at a patch that no
-longer applied (mended in 0284c58), and it ended SIGNOFF FAIL. A rerun on a clean clone of
-b81cec4, which differs from 0284c58 only in documents and the model records, wrote the same value
-in every row with the same verdicts in 21 min 38 s and 159.7 CPU-minutes (9,499 s + 86 s), so
-runs on this machine spread by about 4 %. Each
-simulation runs on one thread, so the summed run time of a bench below is close to its CPU time.
-The flow runs OpenROAD on two threads. Run times are read from the file times of each run folder,
-and the last column is when the bench's last run ended, counted from the start of the first run
-of `signoff/tia.toml`. The planted faults took 90 s of wall time after the rows, and the two drawn
-blocks' configurations under a minute before them. Earlier runs are in doc/notes/ci-history.md.
+That is well above the 90 CPU-minutes that CI must stay within. The machine ran slower on that day
+than for the run of 0284c58 (153.7 CPU-minutes, doc/notes/ci-history.md). The circuit is the same,
+and every row but the two ramp rows has the same value in the datasheet's table, yet the six largest
+testbenches, whose runs did not change, took 22 % longer in sum (from 4 % for stress to 38 % for
+trim_drift). The ramp testbench is the only one whose runs changed. Its five runs took 130
+CPU-seconds under `signoff sim` against 121 for the two runs of commit 594707a, run one after the
+other on this machine. Each simulation runs on one thread, so the summed run time of a bench below
+is close to its CPU time. The flow runs OpenROAD on two threads. Run times are read from the file
+times of each run folder, and the last column is when the bench's last run ended, counted from the
+start of the first run of `signoff/tia.toml`. The planted faults took 93 s of wall time after the
+rows, and the two drawn blocks' configurations under a minute before them.
 
 | Bench | Runs | Summed run time (min) | Longest run (min) | Done after (min) |
 |---|---|---|---|---|
-| ac | 5 | 0.8 | 0.2 | 0.2 |
-| buffer_block | 5 | 0.0 | 0.0 | 14.9 |
-| comparator | 25 | 9.3 | 0.5 | 15.0 |
-| converter_block | 5 | 0.3 | 0.1 | 15.0 |
-| dac_reach | 250 | 18.1 | 0.2 | 18.4 |
-| dac_sweep | 5 | 1.1 | 0.4 | 15.1 |
-| droop | 1 | 0.6 | 0.6 | 15.5 |
-| flow | 1 | 2.0 | 2.0 | 12.8 |
-| itia_block | 5 | 0.2 | 0.0 | 14.9 |
-| levels | 5 | 0.3 | 0.1 | 11.9 |
-| logic | 1 | 1.5 | 1.5 | 12.1 |
-| model | 5 | 4.3 | 1.1 | 11.6 |
-| noise | 5 | 1.3 | 0.3 | 0.5 |
-| ramp | 2 | 2.1 | 1.1 | 13.1 |
-| stab | 5 | 1.3 | 0.4 | 7.6 |
-| startup | 5 | 0.8 | 0.2 | 13.3 |
-| step | 5 | 0.5 | 0.1 | 15.1 |
-| stress | 10 | 22.3 | 2.6 | 14.0 |
-| system | 5 | 22.3 | 5.0 | 11.4 |
-| trim | 51 | 49.7 | 1.5 | 14.5 |
-| trim_drift | 20 | 7.6 | 0.7 | 16.2 |
+| ac | 5 | 1.2 | 0.3 | 0.3 |
+| buffer_block | 5 | 0.0 | 0.0 | 18.0 |
+| comparator | 25 | 11.0 | 0.5 | 17.9 |
+| converter_block | 5 | 0.4 | 0.1 | 18.0 |
+| dac_reach | 250 | 22.3 | 0.3 | 22.4 |
+| dac_sweep | 5 | 1.7 | 0.5 | 18.2 |
+| droop | 1 | 0.7 | 0.7 | 18.6 |
+| flow | 1 | 2.0 | 2.0 | 15.4 |
+| itia_block | 5 | 0.2 | 0.1 | 17.9 |
+| levels | 5 | 0.3 | 0.1 | 14.4 |
+| logic | 1 | 1.6 | 1.6 | 15.0 |
+| model | 5 | 4.7 | 1.2 | 14.1 |
+| noise | 5 | 1.9 | 0.5 | 0.6 |
+| ramp | 5 | 2.6 | 0.5 | 16.0 |
+| stab | 5 | 1.5 | 0.4 | 9.7 |
+| startup | 5 | 0.9 | 0.2 | 16.2 |
+| step | 5 | 0.7 | 0.2 | 18.2 |
+| stress | 10 | 23.3 | 2.6 | 16.7 |
+| system | 5 | 25.2 | 5.3 | 13.6 |
+| trim | 51 | 65.6 | 1.4 | 17.5 |
+| trim_drift | 20 | 10.5 | 0.7 | 19.8 |
 
 The trim testbench (51 runs of a 114 ns transient with the logic in Icarus), the stress, system and
 dac_reach testbenches take most of it. A trim run spends three quarters of its 2,900 time points on

@@ -104,8 +104,8 @@ The table holds every row of the specification and every row the project adds, a
 | lv_terminals | ≤ 1.32 V | 1.182 | 1.098 | 1.098 | 1.313 | 1.3 | schematic (converter, itia extracted) | stress, vdd=2.375, vdd=2.625 |
 | resistor_current | ≤ 1 | – | – | – | – | 0.8786 | schematic (converter, itia extracted) | stress, vdd=2.625 |
 | tap_window | ≥ 0.45 V, ≤ 0.75 V | 0.5775 | 0.4723 | 0.5538 | 0.6296 | 0.7108 | schematic (converter, itia extracted) | levels |
-| lv_terminals_ramp | ≤ 1.32 V | – | – | – | 1.306 | 1.304 | schematic (converter, itia extracted) | ramp |
-| collector_emitter_ramp | ≤ 1.5 V | – | – | – | 1.424 | 1.3 | schematic (converter, itia extracted) | ramp |
+| lv_terminals_ramp | ≤ 1.32 V | – | – | – | 1.303 | 1.301 | schematic (converter, itia extracted) | ramp, vdd=2.625 |
+| collector_emitter_ramp | ≤ 1.5 V | 1.364 | 1.442 | 1.239 | 1.424 | 1.235 | schematic (converter, itia extracted) | ramp, vdd=2.625 |
 | startup_ringing | ≤ 1 mV | 0.2432 | 0.303 | 0.209 | 0.3291 | 0.2324 | schematic (converter, itia extracted) | startup |
 | lv_terminals_strobing | ≤ 1.32 V | 1.144 | 1.067 | 1.044 | 1.283 | 1.281 | schematic | comparator |
 | dark_offset_typical | ≤ 8 mV | 1.862 | – | – | – | – | schematic (converter, itia extracted) | system |
@@ -202,4 +202,4 @@ The input stage with its replica and the converter are drawn by klayout.db scrip
 
 ## Runs
 
-The characteristics, pin levels, curves, areas and flow figures come from `bash .ci/run` on a clean clone of commit 0284c58, next to a read-only copy of the project's shared documents, with CI=true and an empty HOME, on an 8-core Intel Xeon @ 2.00GHz on 2026-12-20. It ended SIGNOFF PASS for the two drawn blocks and SIGNOFF OPEN for the whole circuit, with only the rows of the pending list failing, and every planted fault caught. The failing 10 ns rise of the trim sequence comes from `signoff sim signoff/tia.toml ramp --corner ss_cold --at vdd=2.625` on commit 594707a, whose ramp testbench raised VCC in 10 ns (input stage and converter extracted). The input-range figures come from the runs named in that section, and the model records from `make model-records`, whose commit is named in doc/model_records.md.
+The characteristics, pin levels, curves, areas and flow figures come from `bash .ci/run` on a clean clone of commit edf4eb0, next to a read-only copy of the project's shared documents, with CI=true and an empty HOME, on an 8-core Intel Xeon @ 2.00GHz on 2026-12-21. It ended SIGNOFF PASS for the two drawn blocks and SIGNOFF OPEN for the whole circuit, with only the rows of the pending list failing, and every planted fault caught. The failing 10 ns rise of the trim sequence comes from `signoff sim signoff/tia.toml ramp --corner ss_cold --at vdd=2.625` on commit 594707a, whose ramp testbench raised VCC in 10 ns (input stage and converter extracted). The input-range figures come from the runs named in that section, and the model records from `make model-records`, whose commit is named in doc/model_records.md.

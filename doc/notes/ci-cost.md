@@ -62,6 +62,14 @@ end, and the rows read 3.906 mV at ss_cold and 4.201 mV at ff_cold as in the CI 
 runs of each sample ran side by side. The cut is about 24 % over the whole testbench, so
 trim_drift should take about 13 CPU-minutes in CI.
 
+The ramp testbench ran its two supply orders at a 100 ps step ceiling, which held about 1,250 of
+each transient's 1,260 points. With VCC rising over 30 ns and VDD_LOGIC and IREF over 10 ns, a
+500 ps ceiling still gives every ramp 20 steps or more. At ss_cold and 2.625 V a run then takes
+about 450 points a transient and 31 CPU-seconds against 60 (hand runs of the deck, six side by
+side), and at every corner the largest Vce and lv terminal voltage stay within 1.1 mV of the
+100 ps runs. The row now runs at five corners instead of two. Under `signoff sim`, one after the
+other, the five runs took 130 CPU-seconds and the two runs of the 10 ns testbench 121.
+
 ## Tried and not kept
 
 | Testbench | Change | Outcome |

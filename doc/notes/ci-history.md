@@ -14,6 +14,10 @@ machine and commit named, as `bash .ci/run` on a clean clone with an empty HOME,
 | 7ba0ced | 8 cores, processor not recorded | 14 min 38 s | 104.6 | model bench with one operating point a code |
 | 3e92040 | 8 cores, processor not recorded | 16 min 22 s | 116.4 | out-of-reach records only; same values in every row as 7ba0ced |
 | fed37cb | 8 cores, a slower machine, processor not recorded | 28 min 17 s | 204 | documents and a testbench comment only, against 3e92040 |
+| 3118386 | 8 cores, processor not recorded | | 142.3 | two of the four circuit faults stopped at a patch that no longer applied, SIGNOFF FAIL |
+| 0284c58 | 8-core Intel Xeon @ 2.00GHz | 21 min 9 s | 153.7 | fault patches mended |
+| b81cec4 | 8-core Intel Xeon @ 2.00GHz | 21 min 38 s | 159.7 | documents and model records only, same values in every row as 0284c58 |
+| 594707a | 8-core Intel Xeon @ 2.00GHz | 19 min 15 s | 140.1 | notes and pending entries only, same values in every row |
 
 The runs of 7ba0ced and 3e92040 differ only in records, yet took 104.6 and 116.4 CPU-minutes:
 dac_reach took 16.2 against 11.5 minutes and stress 19.1 against 15.6 for the same runs. The run
