@@ -84,6 +84,15 @@ def tap(channel, net, x, level):
     return y
 
 
+# Tie bar across an npn's collector and base strips. It keeps 0.22 um from the cell's emitter
+# strip, 0.7 um wide, as Metal1 must beside a line wider than 0.3 um over more than 1 um (M1.e).
+TIE = 0.35 + 0.22
+
+
+def tie_bar(x, y):
+    box(M1, x + TIE, y - 1.2, x + TIE + 0.4, y + 1.2)
+
+
 # npn row: followers, dummies and the pair drawn ABBA four times
 # The followers are turned half a turn, so that their bases reach cp and cn above both rows.
 ROW = ["qfp", "dummy"] + ["a", "b", "b", "a"] * 4 + ["dummy", "qfn"]
@@ -96,8 +105,8 @@ for index, kind in enumerate(ROW):
     if kind == "dummy":
         # collector, base and emitter on one net, so that LVS drops it
         place(npn.cell_index(), x, 0)
-        box(M1, x + 0.56, -1.2, x + 0.96, 1.2)
-        via(x + 0.76, 0, 0, 1)
+        tie_bar(x, 0)
+        via(x + TIE + 0.2, 0, 0, 1)
         vline(M1, x - 0.5, tap("low", "gnd", x - 0.5, 0), -1.05, 0.4)
     elif kind in PAIR:
         collector, base = PAIR[kind]
@@ -129,8 +138,8 @@ for index, kind in enumerate(CASCODE_ROW):
     x, y = cascode_left + index * PITCH, CASCODE_Y
     if kind == "dummy":
         place(npn.cell_index(), x, y)
-        box(M1, x + 0.56, y - 1.2, x + 0.96, y + 1.2)
-        via(x + 0.76, y, 0, 1)
+        tie_bar(x, y)
+        via(x + TIE + 0.2, y, 0, 1)
         vline(M1, x - 0.5, tap("low", "gnd", x - 0.5, 0), y - 1.05, 0.4)
     elif kind in CASCODES:
         collector, emitter = CASCODES[kind]
@@ -155,7 +164,7 @@ for index, kind in enumerate(CASCODE_ROW):
         # the diode above the multiplier: collector and base joined beside the emitter, down to
         # cbase, emitter down to the multiplier's collector on Metal3
         place(npn.cell_index(), x, y)
-        box(M1, x + 0.56, y - 1.2, x + 0.96, y + 1.2)
+        tie_bar(x, y)
         vline(M1, x - 0.5, tap("mid", "cbase", x - 0.5, 0), y - 1.05, 0.4)
         via(x + 0.5, y, 1, 2)
         vline(M3, x + 0.5, y - 2.0, y, 0.4)
@@ -349,7 +358,10 @@ feed(cbase_left, TRACKS["mid"]["cbase"] + 2.6, CBASE_SIDE, "low", "gnd", cbase_l
 vline(M4, LAST + 2.5, tap("z", "gnd", LAST + 2.5, 3), tap("low", "gnd", LAST + 2.5, 3), 0.6)
 
 # substrate taps under the ground tracks
-for channel, x in [("low", 3.0), ("low", LAST - 2 * PITCH + 3.0), ("z", -2.0), ("z", 2 * CENTER)]:
+# The one below the tail's middle keeps every part of the tail's N+ Activ within 20 um of a tie
+# (LU.b); the npn rows' own substrate rings cover only its upper part.
+for channel, x in [("low", 3.0), ("low", LAST - 2 * PITCH + 3.0), ("z", -2.0), ("z", CENTER),
+                   ("z", 2 * CENTER)]:
     y = TRACKS[channel]["gnd"]
     place(pcell("ptap1", w="1u", l="1u"), x - 0.5, y - 0.5)
     via(x, y, 0, 1)

@@ -101,9 +101,14 @@ def tap(channel, net, x, level):
 
 
 def dummy_tie(x, y):
-    """Collector, base and emitter of a dummy npn on one net, so that LVS drops it."""
-    box(M1, x + 0.56, y - 1.2, x + 0.96, y + 1.2)
-    via(x + 0.76, y, 0, 1)
+    """Collector, base and emitter of a dummy npn on one net, so that LVS drops it.
+
+    The Metal1 bar starts 0.22 um right of the cell's 0.7 um wide emitter strip, the space that
+    Metal1 needs beside a line wider than 0.3 um over a run of more than 1 um (M1.e). The via
+    from the emitter's Metal2 lies in the bar.
+    """
+    box(M1, x + 0.57, y - 1.2, x + 0.97, y + 1.2)
+    via(x + 0.77, y, 0, 1)
 
 
 # input row

@@ -79,6 +79,11 @@ and resistor rows with dummies at both ends; the tap resistors and the bias sink
 feedback resistors, and the 5 fF capacitor across RF below them. The converter's pair is drawn
 ABBA four times and its cascodes ABBA twice, each row between dummies, with the cascode base's
 multiplier and its diode at the end of the cascode row. The peaking inductor and the DAC connect at labelled pins on metal.
+Substrate ties under the ground tracks keep every part of N+ Activ within 20 µm of a tie (LU.b),
+and each tie bar beside an npn's emitter strip keeps the 0.22 µm that Metal1 needs beside a wide
+line (M1.e). The kit's KLayout deck, as signoff runs it, passes a 0.21 µm space beside the
+emitter strip and a device that a tie reaches only in part. Both rules were checked by hand with a
+KLayout script on the GDS files that `make layout` writes, and CI does not check them.
 The generated probe and thermal-hold files take the device names from the extraction, which
 `make` runs through `signoff extract`.
 
