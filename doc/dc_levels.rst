@@ -6,7 +6,7 @@ from the levels testbench at each corner's own supply and temperature. The large
 and sg13_lv terminal voltage come from the stress testbench at 2.625 V and at 2.375 V at the same
 temperature, over the operating point and the 0.5 mApp PRBS7 transients that follow it at codes
 100000, 000000 and 111111. Both are from the CI run named in the README (``signoff run
-signoff/tia.toml`` on a clean clone of commit edf4eb0), with the input stage and the converter
+signoff/tia.toml`` on a clean clone of commit d49198d), with the input stage and the converter
 simulated from their extracted layouts and the other blocks from their schematics. The table is
 written by ``make dc-levels`` (tools/dc_levels.py) from that run. Voltages are in volts to ground
 unless the row says otherwise.

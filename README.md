@@ -62,7 +62,8 @@ first. Four project rows are missed:
 
 Two items are not built yet: the drawn blocks' supply, ground, tail and load wires exceed the
 metals' current limits several times over (doc/notes/resistor-and-wire-current.md), and CI takes
-150 to 185 CPU-minutes on this machine against the 90 it must stay within (doc/notes/ci-cost.md).
+150 to 185 CPU-minutes on the 8-core machines of the last runs against the 90 it must stay within
+(doc/notes/ci-cost.md).
 The DC cancellation loop with its RSSI output and the gain control are not built yet, and stand in
 the list too; until they are, the input range stops at 0.5 mApp (the datasheet's input range).
 
@@ -172,51 +173,49 @@ fault is planted twice, once for the transistors' bandwidth and once for the mod
 ## CI time
 
 The tables above, the datasheet and doc/dc_levels.rst come from one CI run: `bash .ci/run` on a
-clean clone of commit edf4eb0 next to a read-only copy of the project's shared documents, with
-CI=true and an empty HOME, on 2026-12-21. It ended SIGNOFF PASS for `signoff/itia.toml` and
+clean clone of commit d49198d next to a read-only copy of the project's shared documents, with
+CI=true and an empty HOME, on 2026-12-24. It ended SIGNOFF PASS for `signoff/itia.toml` and
 `signoff/converter.toml` and SIGNOFF OPEN for `signoff/tia.toml`, with only the rows of the pending
 list failing and every planted fault caught. Later commits change documents and the pending
 list's reasons only.
 
 | Processor | Cores | Wall time | CPU time (`/usr/bin/time`, user + system) |
 |---|---|---|---|
-| Intel(R) Xeon(R) Processor @ 2.00GHz | 8 | 25 min 43 s | 185.0 min (11,008 s + 95 s) |
+| AMD EPYC | 8 | 24 min 16 s | 177.7 min (10,578 s + 85 s) |
 
-That is well above the 90 CPU-minutes that CI must stay within. The machine ran slower on that day
-than for the run of 0284c58 (153.7 CPU-minutes, doc/notes/ci-history.md). The circuit is the same,
-and every row but the two ramp rows has the same value in the datasheet's table, yet the six largest
-testbenches, whose runs did not change, took 22 % longer in sum (from 4 % for stress to 38 % for
-trim_drift). The ramp testbench is the only one whose runs changed. Its five runs took 130
-CPU-seconds under `signoff sim` against 121 for the two runs of commit 594707a, run one after the
-other on this machine. Each simulation runs on one thread, so the summed run time of a bench below
-is close to its CPU time. The flow runs OpenROAD on two threads. Run times are read from the file
-times of each run folder, and the last column is when the bench's last run ended, counted from the
-start of the first run of `signoff/tia.toml`. The planted faults took 93 s of wall time after the
-rows, and the two drawn blocks' configurations under a minute before them.
+That is well above the 90 CPU-minutes that CI must stay within. The earlier runs in
+doc/notes/ci-history.md were on an 8-core Intel Xeon @ 2.00GHz, where the run of edf4eb0 took
+185.0 CPU-minutes and that of 0284c58 took 153.7. The circuit of d49198d differs from edf4eb0's
+only in the drawn blocks' Metal1 tie bars and one substrate tie, and its testbenches run the same
+decks. Each simulation runs on one thread, so the summed run time of a bench below is close to its
+CPU time. The flow runs OpenROAD on two threads. Run times are read from the file times of each
+run folder, and the last column is when the bench's last run ended, counted from the start of the
+first run of `signoff/tia.toml`. The planted faults took 94 s of wall time after the rows, and the
+two drawn blocks' configurations under a minute before them.
 
 | Bench | Runs | Summed run time (min) | Longest run (min) | Done after (min) |
 |---|---|---|---|---|
-| ac | 5 | 1.2 | 0.3 | 0.3 |
-| buffer_block | 5 | 0.0 | 0.0 | 18.0 |
-| comparator | 25 | 11.0 | 0.5 | 17.9 |
-| converter_block | 5 | 0.4 | 0.1 | 18.0 |
-| dac_reach | 250 | 22.3 | 0.3 | 22.4 |
-| dac_sweep | 5 | 1.7 | 0.5 | 18.2 |
-| droop | 1 | 0.7 | 0.7 | 18.6 |
-| flow | 1 | 2.0 | 2.0 | 15.4 |
-| itia_block | 5 | 0.2 | 0.1 | 17.9 |
-| levels | 5 | 0.3 | 0.1 | 14.4 |
-| logic | 1 | 1.6 | 1.6 | 15.0 |
-| model | 5 | 4.7 | 1.2 | 14.1 |
-| noise | 5 | 1.9 | 0.5 | 0.6 |
-| ramp | 5 | 2.6 | 0.5 | 16.0 |
-| stab | 5 | 1.5 | 0.4 | 9.7 |
-| startup | 5 | 0.9 | 0.2 | 16.2 |
-| step | 5 | 0.7 | 0.2 | 18.2 |
-| stress | 10 | 23.3 | 2.6 | 16.7 |
-| system | 5 | 25.2 | 5.3 | 13.6 |
-| trim | 51 | 65.6 | 1.4 | 17.5 |
-| trim_drift | 20 | 10.5 | 0.7 | 19.8 |
+| ac | 5 | 1.0 | 0.2 | 0.2 |
+| buffer_block | 5 | 0.0 | 0.0 | 17.0 |
+| comparator | 25 | 10.3 | 0.6 | 17.0 |
+| converter_block | 5 | 0.4 | 0.1 | 17.1 |
+| dac_reach | 250 | 23.0 | 0.2 | 21.5 |
+| dac_sweep | 5 | 1.5 | 0.4 | 17.1 |
+| droop | 1 | 0.5 | 0.5 | 17.5 |
+| flow | 1 | 1.7 | 1.7 | 14.7 |
+| itia_block | 5 | 0.2 | 0.1 | 16.9 |
+| levels | 5 | 0.3 | 0.1 | 13.5 |
+| logic | 1 | 1.8 | 1.8 | 14.4 |
+| model | 5 | 4.4 | 1.0 | 13.2 |
+| noise | 5 | 1.6 | 0.4 | 0.6 |
+| ramp | 5 | 2.3 | 0.5 | 15.2 |
+| stab | 5 | 1.5 | 0.5 | 9.1 |
+| startup | 5 | 1.0 | 0.2 | 15.3 |
+| step | 5 | 0.7 | 0.2 | 17.2 |
+| stress | 10 | 22.2 | 3.0 | 15.4 |
+| system | 5 | 23.6 | 5.1 | 13.0 |
+| trim | 51 | 62.0 | 1.5 | 16.5 |
+| trim_drift | 20 | 10.6 | 0.9 | 18.7 |
 
 The trim testbench (51 runs of a 114 ns transient with the logic in Icarus), the stress, system and
 dac_reach testbenches take most of it. A trim run spends three quarters of its 2,900 time points on

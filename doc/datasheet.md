@@ -85,7 +85,7 @@ The table holds every row of the specification and every row the project adds, a
 | peaking | ≤ 2 dB | 0.7483 | 0.5794 | 0.7351 | 1.155 | 0.9597 | schematic (converter, itia extracted) | ac |
 | input_noise | ≤ 3 uA | 1.693 | 1.555 | 1.839 | 1.575 | 1.936 | schematic (converter, itia extracted) | noise |
 | offset_trimmed | ≤ 8 mV | 2.263 | 1.764 | 2.588 | 2.332 | 3.131 | schematic (converter, itia extracted) | trim, 10 samples |
-| eye_opening | ≥ 70 % | 96.23 | 94.82 | 94.99 | 88.15 | 85.9 | schematic (converter, itia extracted) | system |
+| eye_opening | ≥ 70 % | 96.23 | 94.81 | 94.12 | 88.15 | 85.9 | schematic (converter, itia extracted) | system |
 | power | ≤ 110 mW | 98.8 | – | – | – | – | schematic (converter, itia extracted) | system |
 | offset_untrimmed | reported | 15.18 | 9.742 | 14.17 | 17.85 | 22.47 | schematic (converter, itia extracted) | trim, 10 samples |
 | bandwidth_stretch | ≥ 20 GHz (stretch) | 20.68 | 17.01 | 16.1 | 26.73 | 24.53 | schematic (converter, itia extracted) | ac |
@@ -106,11 +106,11 @@ The table holds every row of the specification and every row the project adds, a
 | tap_window | ≥ 0.45 V, ≤ 0.75 V | 0.5775 | 0.4723 | 0.5538 | 0.6296 | 0.7108 | schematic (converter, itia extracted) | levels |
 | lv_terminals_ramp | ≤ 1.32 V | – | – | – | 1.303 | 1.301 | schematic (converter, itia extracted) | ramp, vdd=2.625 |
 | collector_emitter_ramp | ≤ 1.5 V | 1.364 | 1.442 | 1.239 | 1.424 | 1.235 | schematic (converter, itia extracted) | ramp, vdd=2.625 |
-| startup_ringing | ≤ 1 mV | 0.2432 | 0.303 | 0.209 | 0.3291 | 0.2324 | schematic (converter, itia extracted) | startup |
+| startup_ringing | ≤ 1 mV | 0.243 | 0.303 | 0.209 | 0.329 | 0.2324 | schematic (converter, itia extracted) | startup |
 | lv_terminals_strobing | ≤ 1.32 V | 1.144 | 1.067 | 1.044 | 1.283 | 1.281 | schematic | comparator |
 | dark_offset_typical | ≤ 8 mV | 1.862 | – | – | – | – | schematic (converter, itia extracted) | system |
 | offset_trimmed_typical | ≤ 8 mV | 1.863 | – | – | – | – | schematic (converter, itia extracted) | trim |
-| dark_offset | ≤ 8 mV | 1.862 | 1.545 | 1.302 | 0.04051 | 1.949 | schematic (converter, itia extracted) | system |
+| dark_offset | ≤ 8 mV | 1.862 | 1.545 | 1.302 | 0.0405 | 1.949 | schematic (converter, itia extracted) | system |
 | comparator_offset | ≤ 3.5 mV | 2.113 | – | – | – | – | schematic | comparator, 3sigma of 20 samples |
 | comparator_vbc | ≤ 0.4 V | 0.3249 | 0.3416 | 0.3451 | 0.306 | 0.309 | schematic | comparator |
 | dac_range | ≥ 100 mV | 141 | 103.8 | 134.6 | 150.4 | 171.4 | schematic (converter extracted) | dac_sweep |
@@ -122,7 +122,7 @@ The table holds every row of the specification and every row the project adds, a
 | step_creep | ≤ 5 % | 8.367 | 5.848 | 2.804 | 12.79 | 10.39 | schematic (converter, itia extracted) | step |
 | step_residue | ≤ 5 % | 8.216 | 5.797 | 2.516 | 13.05 | 10.38 | schematic (converter, itia extracted) | step |
 | group_delay | ≤ 5 ps | 4.614 | 4.826 | 5.861 | 6.886 | 4.84 | schematic (converter, itia extracted) | ac |
-| eye_opening_margin | ≥ 85 % | 96.23 | 94.82 | 94.99 | 88.15 | 85.9 | schematic (converter, itia extracted) | system |
+| eye_opening_margin | ≥ 85 % | 96.23 | 94.81 | 94.12 | 88.15 | 85.9 | schematic (converter, itia extracted) | system |
 | trim_temperature_drift | ≤ 4.5 mV | – | 2.512 | – | 3.916 | – | schematic (converter, itia extracted) | trim_drift, 10 samples |
 | dac_reach | ≥ 6 mV | 37.1 | 28.87 | 36.17 | 35.47 | 37.61 | schematic (converter, itia extracted) | dac_reach, 3sigma of 50 samples |
 | model_own_bandwidth | ≥ 15 GHz | 20.55 | 16.93 | 16.06 | 26.43 | 24.26 | model, fitted on schematic (converter, itia extracted) | model |
@@ -202,4 +202,4 @@ The input stage with its replica and the converter are drawn by klayout.db scrip
 
 ## Runs
 
-The characteristics, pin levels, curves, areas and flow figures come from `bash .ci/run` on a clean clone of commit edf4eb0, next to a read-only copy of the project's shared documents, with CI=true and an empty HOME, on an 8-core Intel Xeon @ 2.00GHz on 2026-12-21. It ended SIGNOFF PASS for the two drawn blocks and SIGNOFF OPEN for the whole circuit, with only the rows of the pending list failing, and every planted fault caught. The failing 10 ns rise of the trim sequence comes from `signoff sim signoff/tia.toml ramp --corner ss_cold --at vdd=2.625` on commit 594707a, whose ramp testbench raised VCC in 10 ns (input stage and converter extracted). The input-range figures come from the runs named in that section, and the model records from `make model-records`, whose commit is named in doc/model_records.md.
+The characteristics, pin levels, curves, areas and flow figures come from `bash .ci/run` on a clean clone of commit d49198d, next to a read-only copy of the project's shared documents, with CI=true and an empty HOME, on an 8-core AMD EPYC on 2026-12-24. It ended SIGNOFF PASS for the two drawn blocks and SIGNOFF OPEN for the whole circuit, with only the rows of the pending list failing, and every planted fault caught. The failing 10 ns rise of the trim sequence comes from `signoff sim signoff/tia.toml ramp --corner ss_cold --at vdd=2.625` on commit 594707a, whose ramp testbench raised VCC in 10 ns (input stage and converter extracted). The input-range figures come from the runs named in that section, and the model records from `make model-records`, whose commit is named in doc/model_records.md.

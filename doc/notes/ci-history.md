@@ -18,6 +18,7 @@ machine and commit named, as `bash .ci/run` on a clean clone with an empty HOME,
 | 0284c58 | 8-core Intel Xeon @ 2.00GHz | 21 min 9 s | 153.7 | fault patches mended |
 | b81cec4 | 8-core Intel Xeon @ 2.00GHz | 21 min 38 s | 159.7 | documents and model records only, same values in every row as 0284c58 |
 | 594707a | 8-core Intel Xeon @ 2.00GHz | 19 min 15 s | 140.1 | notes and pending entries only, same values in every row |
+| edf4eb0 | 8-core Intel Xeon @ 2.00GHz | 25 min 43 s | 185.0 | VCC rise of 30 ns, ramp rows at every corner; the six largest unchanged testbenches took 22 % longer than at 0284c58 |
 
 The runs of 7ba0ced and 3e92040 differ only in records, yet took 104.6 and 116.4 CPU-minutes:
 dac_reach took 16.2 against 11.5 minutes and stress 19.1 against 15.6 for the same runs. The run
